@@ -1,0 +1,51 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/vouris.toml
+CODE ?= 4
+CORNER ?= tt
+SETUP_STAMP := build/setup.stamp
+
+.PHONY: all setup check-tools sim test sweep-trim sizing schedule clean
+
+all: test
+
+# SET-UP
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build
+	@touch $@
+
+check-tools:
+	@command -v ngspice >/dev/null || { echo "error: ngspice is not on PATH" >&2; exit 2; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: $(SIGNOFF) is not on PATH" >&2; exit 2; }
+	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "error: the sky130A kit is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 2; }
+
+# MAIN JOB
+# The whole channel at tt on the step pattern, with its input and held values and a plot.
+sim: setup check-tools
+	@case "$(CODE)" in [0-7]) ;; *) echo "error: CODE must be a trim code from 0 to 7, not '$(CODE)'" >&2; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --at code=$(CODE)
+	$(PYTHON) tools/plot_function.py build/signoff/vouris.sim.function/spec/function/tt/function.dat build/sim_function.png
+
+# TESTS
+test: setup check-tools
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+# RECORDED SWEEPS
+# Settling and loop margins at every trim code at one corner; too long for CI.
+sweep-trim: setup check-tools
+	$(PYTHON) tools/sweep_trim.py $(CONFIG) $(CORNER) doc/results/sweep_trim_$(CORNER).csv
+
+# GENERATED FILES
+sizing: setup
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/hold_sweep.py
+
+schedule:
+	$(PYTHON) benches/trim_schedule.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+"""Figures of the Vouris testbenches, read from the vectors that the decks write with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+FULL_SCALE = 4e-9          # the specification's 4 nA input
+SETTLE_TOLERANCE = 0.005   # 0.5 % of the step
+START_DELAY = 30e-6        # next cell settled after the hold begins
+END_MARGIN = 0.5e-6        # last read before the hold ends
+INPUT_LEAD = 1e-6          # input read before the sampling edge
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file as arrays: time first, then one per name."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    columns = {"time": time}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def value_at(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"read at {instant * 1e6:.2f} us lies outside the record")
+    return float(np.interp(instant, time, values))
+
+
+# PHASES
+
+def track_windows(time, clock):
+    """(start, end, next start) of every complete track phase, the clock being high in track.
+
+    The next start is None where the record ends in the hold."""
+    high = clock > 0.5 * (np.max(clock) + np.min(clock))
+    edges = np.flatnonzero(np.diff(high.astype(int)))
+    rises = [time[edge] for edge in edges if high[edge + 1]]
+    falls = [time[edge] for edge in edges if not high[edge + 1]]
+    windows = []
+    for rise in rises:
+        fall = next((instant for instant in falls if instant > rise), None)
+        if fall is None:
+            break
+        following = next((instant for instant in rises if instant > fall), None)
+        windows.append((rise, fall, following))
+    return windows
+
+
+def samples(columns, skip):
+    """One entry per complete track and the whole hold after it, after the first `skip` tracks."""
+    entries = [
+        {"track_start": start, "track_end": end, "hold_end": following}
+        for start, end, following in track_windows(columns["time"], columns["clk"])
+        if following is not None
+    ][skip:]
+    if not entries:
+        raise MeasureError("no complete track and hold after the start-up periods")
+    return entries
+
+
+# FUNCTION
+
+def function_figures(columns, skip):
+    time = columns["time"]
+    errors, droops, overshoots, rows = [], [], [], []
+    for entry in samples(columns, skip):
+        sampled = value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD)
+        start = value_at(time, columns["held"], entry["track_end"] + START_DELAY)
+        end = value_at(time, columns["held"], entry["hold_end"] - END_MARGIN)
+        # The cell inverts: the held cell sinks what it was fed.
+        errors.append(max(abs(start + sampled), abs(end + sampled)) / FULL_SCALE * 100)
+        droops.append(abs(end - start))
+        if abs(abs(sampled) - FULL_SCALE) < 0.05 * FULL_SCALE:
+            overshoots.append(step_overshoot(time, columns["loadx"], entry["track_end"], entry["hold_end"]))
+        rows.append((sampled, start, end))
+    if not overshoots:
+        raise MeasureError("no 4 nA sample for the next cell's overshoot")
+    return {
+        "error_pct": worst(errors),
+        "droop_pa": worst(droops) * 1e12,
+        "load_overshoot_pct": worst(overshoots),
+    }, rows
+
+
+def step_overshoot(time, values, start, end):
+    """Overshoot of a step between two instants, in percent of the step."""
+    inside = (time >= start) & (time <= end - END_MARGIN)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points for an overshoot")
+    initial = value_at(time, values, start)
+    final = value_at(time, values, end - END_MARGIN)
+    step = final - initial
+    if abs(step) == 0:
+        raise MeasureError("no step to measure an overshoot on")
+    beyond = (values[inside] - final) * math.copysign(1.0, step)
+    return max(0.0, float(np.max(beyond))) / abs(step) * 100
+
+
+def worst(values):
+    """Largest of a list of magnitudes."""
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to take the worst of")
+    return max(values)
+
+
+# THD
+
+def thd_figures(columns, skip):
+    time = columns["time"]
+    phases, held = [], []
+    for entry in samples(columns, skip):
+        phases.append(value_at(time, columns["phase"], entry["track_end"]))
+        held.append(value_at(time, columns["held"], entry["hold_end"] - END_MARGIN))
+    return {"thd_db": thd_db(phases, held)}
+
+
+def thd_db(phases, values, highest=None):
+    """THD of samples taken at known input phases (radians), which must tile one period evenly."""
+    phases = np.mod(np.asarray(phases, dtype=float), 2 * math.pi)
+    values = np.asarray(values, dtype=float)
+    count = len(values)
+    if count < 6 or len(phases) != count:
+        raise MeasureError(f"THD needs at least 6 samples with phases, got {count}")
+    order = np.argsort(phases)
+    phases, values = phases[order], values[order]
+    grid = phases[0] + 2 * math.pi * np.arange(count) / count
+    if np.max(np.abs(phases - grid)) > 0.02 * 2 * math.pi / count:
+        raise MeasureError("sample phases do not tile one period evenly")
+    spectrum = np.fft.fft(values) / count
+    last = (count - 1) // 2 if highest is None else highest
+    fundamental = abs(spectrum[1])
+    if fundamental == 0:
+        raise MeasureError("no fundamental in the samples")
+    harmonics = np.abs(spectrum[2:last + 1])
+    return 20 * math.log10(math.sqrt(float(np.sum(harmonics ** 2))) / fundamental)
+
+
+# SETTLING
+
+def settle_figures(columns, skip, tolerance=SETTLE_TOLERANCE):
+    """Track lengths come in (preset, test) pairs; the longest test of each direction is the reference."""
+    time = columns["time"]
+    entries = samples(columns, skip)
+    if len(entries) % 2:
+        raise MeasureError("settling tracks must come in preset and test pairs")
+    series = {}
+    for preset, test in zip(entries[0::2], entries[1::2]):
+        before = value_at(time, columns["input"], preset["track_end"] - INPUT_LEAD)
+        after = value_at(time, columns["input"], test["track_end"] - INPUT_LEAD)
+        if abs(after - before) < 0.5 * FULL_SCALE:
+            raise MeasureError("a test track carries no step")
+        direction = "rising" if abs(after) > abs(before) else "falling"
+        length = test["track_end"] - test["track_start"]
+        held = value_at(time, columns["held"], test["hold_end"] - END_MARGIN)
+        series.setdefault(direction, []).append((length, held, abs(after - before)))
+    figures = {}
+    for direction in ("rising", "falling"):
+        if len(series.get(direction, [])) < 2:
+            raise MeasureError(f"no {direction} series")
+        figures[f"settle_{direction}_us"] = settle_time(series[direction], tolerance) * 1e6
+    figures["settle_us"] = worst([figures["settle_rising_us"], figures["settle_falling_us"]])
+    return figures
+
+
+def settle_time(points, tolerance):
+    """Shortest track length after which every longer one lies within tolerance of the longest.
+
+    A series in which no shorter track settles gives the reference length itself."""
+    points = sorted(points)
+    reference = points[-1][1]
+    step = points[-1][2]
+    settled = points[-1][0]
+    for length, held, _ in reversed(points[:-1]):
+        if abs(held - reference) > tolerance * step:
+            break
+        settled = length
+    return settled
+
+
+# LOOP GAIN
+
+def read_complex(path):
+    """Frequency and one complex vector per pair of columns of an AC wrdata file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 3 or data.shape[1] % 3 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected frequency, real and imaginary columns, found shape {data.shape}")
+    frequency = data[:, 0]
+    vectors = [data[:, index + 1] + 1j * data[:, index + 2] for index in range(0, data.shape[1], 3)]
+    return frequency, vectors
+
+
+def phase_margin(frequency, loop):
+    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls below unity")
+    phase = np.unwrap(np.angle(loop)) * 180 / math.pi
+    if not -180 < phase[0] <= 45:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, not as negative feedback")
+    upper = below[0]
+    lower = upper - 1
+    if magnitude[upper] == 0:
+        raise MeasureError(f"the loop gain is zero at {frequency[upper]:.4g} Hz")
+    weight = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
+    crossing = phase[lower] + weight * (phase[upper] - phase[lower])
+    return 180 + crossing, math.exp(math.log(frequency[lower]) + weight * math.log(frequency[upper] / frequency[lower]))
+
+
+def summing_capacitance(frequency, admittance, plate_ratio):
+    """Summing-node and hold capacitance from the input admittance with the loop open at the gates.
+
+    The hold capacitor carries j*w*CH*(1 - A) for a plate voltage A times the input's, so
+    Im(Y) = w*(Cs + CH*(1 - Re A)) and Re(Y) = G + w*CH*Im(A), fitted over frequency."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    rows = np.vstack([
+        np.column_stack([omega, omega * (1 - plate_ratio.real), np.zeros_like(omega)]),
+        np.column_stack([np.zeros_like(omega), omega * plate_ratio.imag, np.ones_like(omega)]),
+    ])
+    target = np.concatenate([admittance.imag, admittance.real])
+    solution, _, rank, _ = np.linalg.lstsq(rows, target, rcond=None)
+    if rank < 3:
+        raise MeasureError("the admittance does not determine the summing-node capacitance")
+    return solution[0], solution[1]
+
+
+def trim_figures(folder, skip):
+    figures = settle_figures(read_wrdata(os.path.join(folder, "settle.dat"), ["clk", "held", "input"]), skip)
+    plates = read_wrdata(os.path.join(folder, "plates.dat"), ["clk", "plates", "input"])
+    longest = max(samples(plates, skip)[1::2], key=lambda entry: entry["track_end"] - entry["track_start"])
+    figures["overshoot_pct"] = step_overshoot(plates["time"], plates["plates"], longest["track_start"], longest["track_end"])
+    for name in ("idle", "held"):
+        frequency, (loop,) = read_complex(os.path.join(folder, f"loop_{name}.dat"))
+        figures[f"pm_{name}_deg"], figures[f"crossover_{name}_khz"] = phase_margin(frequency, loop)
+        figures[f"crossover_{name}_khz"] /= 1e3
+    frequency, (admittance, plate_ratio) = read_complex(os.path.join(folder, "csum.dat"))
+    figures["csum_ff"] = summing_capacitance(frequency, admittance, plate_ratio)[0] * 1e15
+    return figures
+
+
+# CMFB
+
+def cmfb_figures(folder):
+    """Worst phase margin of each CMFB loop over the files that the deck wrote, named by phase (1 track,
+    0 hold) and code. CMFB2 is sampled onto its hold capacitor, so its loop is open in hold and is
+    judged in track only."""
+    expected = {
+        "pm_cmfb1_deg": [f"cmfb1_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)],
+        "pm_cmfb2_deg": [f"cmfb2_1_{code}.dat" for code in (0, 7)],
+    }
+    figures = {}
+    for name, files in expected.items():
+        margins = []
+        for file in files:
+            frequency, (loop,) = read_complex(os.path.join(folder, file))
+            margins.append(phase_margin(frequency, loop)[0])
+            print(f"{file}: phase margin {margins[-1]:.1f} degrees")
+        figures[name] = min(margins)
+    return figures
+
+
+# COMMAND LINE
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["function", "thd", "trim", "cmfb"])
+    parser.add_argument("data", help="wrdata file written by the deck (for trim and cmfb, its folder)")
+    parser.add_argument("--skip", type=int, default=0, help="start-up tracks to leave out")
+    args = parser.parse_args(argv)
+    try:
+        if args.bench == "function":
+            figures, rows = function_figures(read_wrdata(args.data, ["clk", "held", "input", "loadx"]), args.skip)
+            for sampled, start, end in rows:
+                print(f"sample: input {sampled * 1e9:+.4f} nA, held {start * 1e9:+.4f} nA at start, {end * 1e9:+.4f} nA at end")
+        elif args.bench == "thd":
+            figures = thd_figures(read_wrdata(args.data, ["clk", "held", "phase"]), args.skip)
+        elif args.bench == "trim":
+            figures = trim_figures(args.data, args.skip)
+        else:
+            figures = cmfb_figures(args.data)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

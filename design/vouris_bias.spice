@@ -1,0 +1,86 @@
+.subckt vouris_bias vdd vss trim0 trim1 trim2 vbn vbp vcp vbf vcm
+
+* BETA MULTIPLIER
+* XMN1 and XMP1 are unit devices, so their gates serve as the vbn and vbp outputs.
+XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit nfet, long L for low DIBL
+XMN2A vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; K = 8 as unit copies, W scales poorly in weak inversion in this kit
+XMN2B vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2C vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2D vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2E vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2F vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2G vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2H vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit pfet
+XMP2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 mirror into XMN1
+XR1 res_top res1 vss sky130_fd_pr__res_xhigh_po_0p35 l=238 ; 8 x 238 um at 0.35 um, 13.9 Mohm for 5 nA
+XR2 res1 res2 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XR3 res2 res3 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XR4 res3 res4 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XR5 res4 res5 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XR6 res5 res6 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XR7 res6 res7 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XR8 res7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+
+* START-UP
+* With the core off, vcp floats up towards vdd and vcm falls to vss, so XSU pulls current out of vbp.
+* Once the core runs, vcp sits below vcm at every corner and XSU is cut off.
+XSU vbp vcp vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, only has to unbalance the core
+
+* CASCODE GATE
+* The long pfet stack runs in moderate inversion at 2 nA. Its Vsg exceeds that of a W=2 L=1 cascode
+* at 5 nA by 0.2 to 0.3 V, which is the Vsd left to the current source under the cascode.
+XNC vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 nA from vbn
+XPC1 cas1 vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ten in series, L = 200 um in all
+XPC2 cas2 vcp cas1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC3 cas3 vcp cas2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC4 cas4 vcp cas3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC5 cas5 vcp cas4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC6 cas6 vcp cas5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC7 cas7 vcp cas6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC8 cas8 vcp cas7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC9 cas9 vcp cas8 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPC10 vcp vcp cas9 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* COMMON-MODE REFERENCE
+XPM1 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two unit copies, 10 nA sets the output resistance
+XPM2 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNM2 vcm vcm vcm_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide and short, so two Vgs give about 0.8 V at tt
+XNM1 vcm_mid vcm_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, small enough to recover from a 10 mV step in 20 us
+
+* TRIM
+* One unit nfet carries 0.125 nA. The base branch is four units and the trim bits add one, two and four.
+XPT1 trim_tap1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W=1 stack of L = 30 um, 1 nA from vbp
+XPT2 trim_tap2 vbp trim_tap1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT3 trim_tap3 vbp trim_tap2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT4 trim_tap4 vbp trim_tap3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT5 trim_tap5 vbp trim_tap4 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT6 trim_tap6 vbp trim_tap5 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT7 trim_tap7 vbp trim_tap6 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT8 trim_ref vbp trim_tap7 vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short last piece sets 1.0 nA at code 4
+XNR1 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; eight units, diode at 1 nA
+XNR2 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR3 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR4 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR5 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR6 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR7 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNR8 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB1 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; base, four units
+XNB2 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB3 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB4 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN0A bit0 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit 0, one unit
+XN1A bit1 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit 1, two units
+XN1B bit1 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2A bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bit 2, four units
+XN2B bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2C bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2D bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS0 vbf trim0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch on the drain side, off leakage far below a unit
+XS1 vbf trim1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 vbf trim2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPF vbf vbf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit pfet diode, so vbf is the consumer's gate voltage
+
+.ends vouris_bias
