@@ -1,6 +1,6 @@
 Vouris phase generator testbench
-.include ../design/vouris_phases.spice
-.include ../design/vouris_switch.spice
+.include design/vouris_phases.spice
+.include design/vouris_switch.spice
 
 * SUPPLY AND CLOCK
 vsup vdd 0 pwl(0 0 2u {vdd})
@@ -12,16 +12,27 @@ xphases clk s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b vdd 0 vouris_phases
 
 * SWITCH LOADS
 vcm cm 0 0.6
-xs1a cm cm s1 s1b vdd 0 vouris_switch
-xs1b cm cm s1 s1b vdd 0 vouris_switch
-xs1da cm cm s1d s1db vdd 0 vouris_switch
-xs1db cm cm s1d s1db vdd 0 vouris_switch
-xs2a cm cm s2 s2b vdd 0 vouris_switch
-xs2b cm cm s2 s2b vdd 0 vouris_switch
-xs2c cm cm s2 s2b vdd 0 vouris_switch length=0.5
-xs2d cm cm s2 s2b vdd 0 vouris_switch length=0.5
-xs3a cm cm s3 s3b vdd 0 vouris_switch
-xs3b cm cm s3 s3b vdd 0 vouris_switch
+xs1_1 cm cm s1 s1b vdd 0 vouris_switch
+xs1_2 cm cm s1 s1b vdd 0 vouris_switch
+xs1_3 cm cm s1 s1b vdd 0 vouris_switch
+xs1_4 cm cm s1 s1b vdd 0 vouris_switch
+xs1_5 cm cm s1 s1b vdd 0 vouris_switch
+xs1_6 cm cm s1 s1b vdd 0 vouris_switch
+xs1_7 cm cm s1 s1b vdd 0 vouris_switch
+xs1_8 cm cm s1 s1b vdd 0 vouris_switch
+xs1d_1 cm cm s1d s1db vdd 0 vouris_switch
+xs1d_2 cm cm s1d s1db vdd 0 vouris_switch
+xs2_1 cm cm s2 s2b vdd 0 vouris_switch
+xs2_2 cm cm s2 s2b vdd 0 vouris_switch
+xs2_3 cm cm s2 s2b vdd 0 vouris_switch
+xs3_1 cm cm s3 s3b vdd 0 vouris_switch
+xs3_2 cm cm s3 s3b vdd 0 vouris_switch
+xs3_3 cm cm s3 s3b vdd 0 vouris_switch
+xs3_4 cm cm s3 s3b vdd 0 vouris_switch
+xs3_5 cm cm s3 s3b vdd 0 vouris_switch
+xs3_6 cm cm s3 s3b vdd 0 vouris_switch
+xs3_7 cm cm s3 s3b vdd 0 vouris_switch
+xs3_8 cm cm s3 s3b vdd 0 vouris_switch
 xs4 cm cm s4 s4b vdd 0 vouris_switch
 
 * WIRE LOAD ESTIMATES
@@ -36,6 +47,7 @@ cw3b s3b 0 5f
 cw4 s4 0 5f
 cw4b s4b 0 5f
 
+.option reltol=1e-5 method=gear
 .control
 set num_threads=1
 save vdd vsup#branch s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b
@@ -89,7 +101,7 @@ meas tran t2r when v(s2)=$&vh rise=1 from=175u to=200u
 meas tran t2bf when v(s2b)=$&vh fall=1 from=175u to=200u
 
 compose crossings values $&t2f $&t2br $&t4bf $&t4r $&t1f $&t1br $&t1dbf $&t1dr $&t3bf $&t3r $&t1dbr $&t1df $&t3br $&t3f $&t1r $&t1bf $&t4br $&t4f $&t2r $&t2bf
-if vecmin(crossings) < 0
+if vecmin(crossings) lt 0
   echo "phases: an output missed its crossing of vdd/2"
   let fails = 1
 end
@@ -107,6 +119,7 @@ let s1close = (t1r + t1bf - abs(t1r - t1bf)) / 2
 let s4open = (t4br + t4f + abs(t4br - t4f)) / 2
 let s2close = (t2r + t2bf - abs(t2r - t2bf)) / 2
 
+* GAPS, HOLD EDGE THEN TRACK EDGE
 let g1 = (s4close - s2open) * 1e9
 let g2 = (s1open - s4close) * 1e9
 let g3 = (s1dclose - s1open) * 1e9
@@ -116,6 +129,7 @@ let g6 = (s1close - s3open) * 1e9
 let g7 = (s4open - s1close) * 1e9
 let g8 = (s2close - s4open) * 1e9
 compose gaps values $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7 $&g8
+compose conflicting values $&g1 $&g3 $&g4 $&g5 $&g6 $&g8
 let gmin = vecmin(gaps)
 let gmax = vecmax(gaps)
 
@@ -126,7 +140,7 @@ let c2 = (v(s2) gt vh) or (v(s2b) lt vh)
 let c3 = (v(s3) gt vh) or (v(s3b) lt vh)
 let c4 = (v(s4) gt vh) or (v(s4b) lt vh)
 let clash = ((c2 and c4) or (c1 and c1d) or (c1 and c3)) and (time gt 5u)
-if vecmax(clash) > 0
+if (vecmax(clash) gt 0) or (vecmin(conflicting) le 0)
   echo "phases: a conflicting pair of switches was closed together"
   let fails = 1
 end
@@ -134,29 +148,31 @@ end
 * FINAL STATES
 let held = (1 - c1) * (1 - c2) * c1d * c3 * c4
 let tracked = c1 * c2 * (1 - c1d) * (1 - c3) * (1 - c4)
+let inhold = -1
+let intrack = -1
 meas tran inhold find held at=170u
 meas tran intrack find tracked at=199.9u
-if (inhold < 0.5) or (intrack < 0.5)
+if (inhold lt 0.5) or (intrack lt 0.5)
   echo "phases: the switches are not in their hold or track state"
   let fails = 1
 end
 
 * SUPPLY CURRENT OVER ONE PERIOD
+let isup = 1
 meas tran isup avg vsup#branch from=100u to=200u
 let iq = -isup * 1e9
+if iq lt 0
+  echo "phases: the supply current measure failed"
+  let fails = 1
+end
 
-if fails > 0
+if fails gt 0
   let gmin = 0
   let gmax = 9999
 end
+echo "gaps in order, ns: $&g1 $&g2 $&g3 $&g4 $&g5 $&g6 $&g7 $&g8"
 echo "gap_min_ns = $&gmin"
 echo "gap_max_ns = $&gmax"
 echo "iq_na = $&iq"
-print g1 g2 g3 g4 g5 g6 g7 g8
-meas tran qa integ vsup#branch from=100u to=124.9u
-meas tran qb integ vsup#branch from=124.9u to=126u
-meas tran qc integ vsup#branch from=126u to=174.9u
-meas tran qd integ vsup#branch from=174.9u to=176u
-meas tran qe integ vsup#branch from=176u to=200u
 .endc
 .end
