@@ -23,7 +23,7 @@ vt_n out_n ref 0
 .nodeset v(xdut.xcore.vbn)={0.45*preset} v(xdut.xcore.vbp)={(vdd-0.85)*preset} v(xdut.xcore.xbias.res_top)={0.07*preset}
 .save v(xdut.xcore.xbias.res_top)
 
-.option method=gear
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set reference = v(xdut.xcore.xbias.res_top)
@@ -51,9 +51,11 @@ set ratio_fast = $&ratio
 set whole_fast = $&whole
 
 * 10 MS RAMP
+* With looser steps or tolerances the xhigh_po resistor ran away numerically in the whole channel
+* (hundreds of megavolts), so the step is held to 2 us and reltol to 1e-4.
 alterparam ramp=10m
 reset
-tran 10u 12m 0 20u uic
+tran 2u 12m 0 2u uic
 let vres = $reference
 let outside = abs(vres/$vop - 1) gt 0.05
 let late = vecmax(outside*time) - 10m

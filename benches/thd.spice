@@ -11,10 +11,12 @@ vclkl clkl_src 0 pulse({vdd} 0 50u 20n 20n 50u 100u)
 * Ten samples a period repeat the same ten phases, which would hide the fifth harmonic. After 2 ms
 * of warm-up and ten samples, the sine is advanced by 18 degrees in a hold, so the two records
 * interleave into 20 phases. The phase node carries the sine's argument for the post script.
-.param shift_at=3.01m
+* The sine starts in the hold at 300 us, once the bias has started, because a full-scale input
+* during the supply ramp can latch the device and its next cell.
+.param shift_at=3.01m start_at=300u
 bphase phase 0 v={2*pi*frequency}*time+(time>{shift_at})*{pi/10}
-biin_p vsrc in_p i={amplitude/2}*sin(v(phase))
-biin_n in_n vsrc i={amplitude/2}*sin(v(phase))
+biin_p vsrc in_p i={amplitude/2}*sin(v(phase))*(time>{start_at})
+biin_n in_n vsrc i={amplitude/2}*sin(v(phase))*(time>{start_at})
 
 xdut vdd 0 clk in_p in_n out_p out_n trim2 trim1 trim0 vouris
 

@@ -1,6 +1,6 @@
 # Bias block (vouris_bias)
 
-The bias is a beta multiplier in weak inversion. Eight unit nfets (W=1 L=4) with 13.9 Mohm of res_xhigh_po_0p35 under their sources set the current against one unit diode, so the core carries about 68 mV / 13.9 Mohm = 4.9 nA in each branch at tt. The unit diodes of the core are the vbn and vbp outputs themselves, which saves two mirror branches. Every current ratio is built from repeated unit devices, because in this kit's models the weak-inversion current is far from proportional to W (see failures/bias-width-scaling.md).
+The bias is a beta multiplier in weak inversion. Eight unit nfets (W=1 L=4) with 13.9 Mohm of res_xhigh_po_0p35 under their sources set the current against one unit diode, so the core carries about 68 mV / 13.9 Mohm = 4.9 nA in each branch at tt. The unit diodes of the core are the vbn and vbp outputs themselves, which saves two mirror branches. Every current ratio is built from repeated unit devices, because in this kit's models the weak-inversion current is far from proportional to W (see the failure note on width scaling).
 
 ## Ports
 
