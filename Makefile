@@ -26,8 +26,9 @@ check-tools:
 # The whole channel at tt on the step pattern, with its input and held values and a plot.
 sim: setup check-tools
 	@case "$(CODE)" in [0-7]) ;; *) echo "error: CODE must be a trim code from 0 to 7, not '$(CODE)'" >&2; exit 2;; esac
-	$(SIGNOFF) sim $(CONFIG) function --corner tt --at code=$(CODE)
-	$(PYTHON) tools/plot_function.py build/signoff/vouris.sim.function/spec/function/tt/function.dat build/sim_function.png
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --at code=$(CODE) --out build/sim
+	@grep '^sample:' build/sim/spec/function/tt_code_$(CODE).0/post.log
+	$(PYTHON) tools/plot_function.py build/sim/spec/function/tt_code_$(CODE).0/function.dat build/sim_function.png
 
 # TESTS
 test: setup check-tools

@@ -24,7 +24,7 @@ XR8 res7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=238
 
 * START-UP
 * With the core off, vcp floats up towards vdd and vcm falls to vss, so XSU pulls current out of vbp.
-* Once the core runs, vcp sits below vcm at every corner and XSU is cut off.
+* Once the core runs, XSU carries at most about 1.5 pA (fast_hot, where vcp sits above vcm).
 XSU vbp vcp vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, only has to unbalance the core
 
 * CASCODE GATE

@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
 """Runs the trim testbench at every code at one corner through signoff and records its figures."""
 
+import concurrent.futures
 import csv
 import datetime
+import os
 import re
 import subprocess
 import sys
+
+WORKERS = int(os.environ.get("SWEEP_WORKERS", "4"))
 
 FIGURES = ["settle_rising_us", "settle_falling_us", "settle_us", "overshoot_pct", "pm_idle_deg", "pm_held_deg", "csum_ff"]
 
 
 def run_code(config, corner, code):
     result = subprocess.run(
-        ["signoff", "sim", config, "trim", "--corner", corner, "--at", f"code={code}"],
+        ["signoff", "sim", config, "trim", "--corner", corner, "--at", f"code={code}",
+         "--out", f"build/sweep_trim/{corner}/code_{code}"],
         capture_output=True, text=True,
     )
     output = result.stdout + result.stderr
@@ -24,8 +29,9 @@ def run_code(config, corner, code):
 
 def main(config, corner, table):
     rows = []
-    for code in range(8):
-        values, status = run_code(config, corner, code)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda code: run_code(config, corner, code), range(8)))
+    for code, (values, status) in enumerate(results):
         print(f"code {code}: {status} {values}")
         rows.append([code] + values + [status])
     with open(table, "w", newline="") as handle:

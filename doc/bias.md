@@ -18,12 +18,14 @@ Every output drives gates only, except vcm, which also sees the switched input p
 
 ## Circuit
 
-- The cascode gate comes from ten pfets W=0.42 L=20 in series, diode connected and fed with 2 nA from vbn. The stack runs in moderate inversion, so its Vsg is 0.2 to 0.3 V larger than that of the cascode, and this difference is the Vsd left to the current source.
+- The cascode gate comes from one pfet diode (W=0.5 L=20) fed with a unit current from vbn. It runs at about forty times the cascode's current density, so its Vsg exceeds the cascode's by about 0.15 V, which is the Vsd left to the current source. A stack of ten long pfets, used first, gave more margin but took milliseconds to settle at slow_cold.
 - vcm is a stack of two nfet diodes (W=8 L=1) fed with 10 nA by two unit pfets. The current is set by the output resistance, not by the level.
-- The trim mirror takes 1 nA from vbp through a long pfet stack into a diode of eight nfet units (W=1 L=8). Four units always feed vbf, and the trim bits switch one, two and four more units through drain-side switches.
-- The start-up device XSU has its gate at vcp, its drain at vbp and its source at vcm. With the core off, vcp floats up towards vdd and vcm is pulled to vss, so XSU draws current out of vbp and the core leaves the zero state at any ramp rate. Once the core runs, vcp is below vcm at every corner and XSU carries at most 26 fA (fast_hot). The circuit needs no capacitor and draws no static current.
+- The trim mirror takes 1 nA from vbp through a long pfet stack into a diode of eight nfet units (W=0.5 L=2, small so that the node charges quickly). Four units always feed vbf, and the trim bits switch one, two and four more units through drain-side switches.
+- The start-up device XSU has its gate at vcp, its drain at vbp and its source at vcm. With the core off, vcp floats up towards vdd and vcm is pulled to vss, so XSU draws current out of vbp and the core leaves the zero state at any ramp rate. Once the core runs, XSU is nearly off. At tt and slow_cold vcp is below vcm, and at fast_hot vcp is 0.22 V above vcm and XSU carries about 1.5 pA, 0.02% of the core current (operating points of the current cell). The circuit needs no capacitor and draws no static current.
 
 ## Results
+
+The table below was made by the block's first version, with the ten-pfet cascode stack and W=1 L=8 trim units. The cascode gate and trim units have changed since, and the table has not been remade.
 
 Operating points from a scratch characterisation deck (plain ngspice, corners built as signoff builds them). The test devices have their drains at 0.8 V from their source rail. The cascode check uses a W=1 L=4 x5 source at vbp with a W=2 L=1 cascode carrying one unit current. A single W=5 L=4 source gives the same Vsd to within 1 mV.
 
