@@ -44,6 +44,7 @@ sweep-trim: setup check-tools
 sizing: setup
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/hold_sweep.py
+	$(PYTHON) sizing/gate_delay.py
 
 schedule:
 	$(PYTHON) benches/trim_schedule.py

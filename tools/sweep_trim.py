@@ -21,7 +21,8 @@ def run_code(config, corner, code):
         capture_output=True, text=True,
     )
     output = result.stdout + result.stderr
-    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, flags=re.M))
+    summary = next((line for line in output.splitlines() if line.startswith(f"trim {corner}")), "")
+    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", summary))
     missing = [name for name in FIGURES if name not in values]
     status = "ok" if result.returncode == 0 and not missing else f"failed (exit {result.returncode}, missing {', '.join(missing) or 'none'})"
     return [values.get(name, "") for name in FIGURES], status

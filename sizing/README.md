@@ -70,3 +70,11 @@ python3 sizing/hold_sweep.py [--gmid sizing/gmid.csv]
 ```
 
 The script prints kappa, the point at CH = 0.15 pF and I0 = 0.25 nA, and every row that meets all four marks. A missing or unreadable gm/ID table stops it with an error. `tests/test_sizing.py` checks the formulas against hand-worked values.
+
+## Gate-delay table
+
+`gate_delay.csv` holds the rise and fall delays of the stages of vouris_phases (input inverter, clock inverter, output driver, partner inverter and the resistor delay path) at tt, slow_cold and fast_hot. `python3 sizing/gate_delay.py` remakes it in about 25 s.
+
+## Chosen point
+
+The channel uses CH = 0.2 pF and I0 = 0.25 nA. In the hold sweep that point meets all four marks: about 21 pA/mV of coupling at idle, 857 nS of gm1 for a damping of 0.6 at 4 nA with the predecessor's load, 10.6 us of settling and a 6.7 pA noise estimate. The schematic runs with about 1.1 uS in gm1, because its summing node and plates carry more capacitance than the sweep assumes.
