@@ -21,14 +21,19 @@ class MeasureError(Exception):
 
 # READING
 
-def read_wrdata(path, names):
-    """Columns of a wrdata file as arrays: time first, then one per name."""
+def load_table(path):
+    """The numbers of a wrdata file, two-dimensional."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"{path}: unreadable ({error})") from error
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file as arrays: time first, then one per name."""
+    data = load_table(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path}: expected {2 * len(names)} columns of data, found shape {data.shape}")
     if not np.all(np.isfinite(data)):
@@ -204,12 +209,7 @@ def settle_time(points, tolerance):
 
 def read_complex(path):
     """Frequency and one complex vector per pair of columns of an AC wrdata file."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from error
+    data = load_table(path)
     if data.shape[0] < 3 or data.shape[1] % 3 or not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: expected frequency, real and imaginary columns, found shape {data.shape}")
     frequency = data[:, 0]
