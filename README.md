@@ -79,7 +79,7 @@ Longer runs are make targets whose results are committed:
 - `make sweep-trim CORNER=tt` runs the trim testbench at every code and writes doc/results/sweep_trim_tt.csv.
 - `make sizing` remakes the gm/ID table and the hold sweep in sizing/.
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The whole `signoff run` took 11 min 44 s of wall time (76 min of CPU) on 8 cores on 2026-12-22, against the 30-minute aim.
+CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The whole `signoff run` took 11 min 44 s of wall time (76 min of CPU) on 8 cores on 2026-12-22, against the 30-minute aim. The last `.ci/run` on a clean clone with an empty HOME took 13 min 4 s on 8 cores (84 min of CPU) and ended in SIGNOFF OPEN, with 98 pytest cases passed.
 
 ## Layout of the project
 
