@@ -4,6 +4,7 @@ CONFIG := signoff/vouris.toml
 CODE ?= 4
 CORNER ?= tt
 SETUP_STAMP := build/setup.stamp
+SIM_RUN = build/sim/spec/function/tt_code_$(CODE).0
 
 .PHONY: all setup check-tools sim test sweep-trim sizing schedule clean
 
@@ -27,8 +28,8 @@ check-tools:
 sim: setup check-tools
 	@case "$(CODE)" in [0-7]) ;; *) echo "error: CODE must be a trim code from 0 to 7, not '$(CODE)'" >&2; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --at code=$(CODE) --out build/sim
-	@grep '^sample:' build/sim/spec/function/tt_code_$(CODE).0/post.log
-	$(PYTHON) tools/plot_function.py build/sim/spec/function/tt_code_$(CODE).0/function.dat build/sim_function.png
+	@grep '^sample:' $(SIM_RUN)/post.log
+	$(PYTHON) tools/plot_function.py $(SIM_RUN)/function.dat build/sim_function.png
 
 # TESTS
 test: setup check-tools

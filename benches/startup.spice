@@ -23,7 +23,7 @@ vt_n out_n ref 0
 .nodeset v(xdut.xcore.vbn)={0.45*preset} v(xdut.xcore.vbp)={(vdd-0.85)*preset} v(xdut.xcore.xbias.res_top)={0.07*preset}
 .save v(xdut.xcore.xbias.res_top)
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 set reference = v(xdut.xcore.xbias.res_top)
@@ -51,8 +51,8 @@ set ratio_fast = $&ratio
 set whole_fast = $&whole
 
 * 10 MS RAMP
-* With looser steps or tolerances the xhigh_po resistor ran away numerically in the whole channel
-* (hundreds of megavolts), so the step is held to 2 us and reltol to 1e-4.
+* With a 20 us step the xhigh_po resistor ran away numerically in the whole channel (hundreds of
+* megavolts). A 2 us step alone still did at tt; with the configuration's reltol of 1e-4 it holds.
 alterparam ramp=10m
 reset
 tran 2u 12m 0 2u uic
