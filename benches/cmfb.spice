@@ -15,7 +15,7 @@ iin_n in_n vsrc 0
 * Each CMFB output drives its control net through a probe source, a voltage injection at the
 * low-impedance diode side of the break.
 .subckt vouris_probed vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0
-xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n x_p x_n cm1o cm1i cm2o cm2s vouris_open
+xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n x_p x_n cm1o cm1i cm2o cm2s cm2h vouris_open
 vinject1 cm1i cm1o dc 0 ac 0
 vinject2 cm2s cm2o dc 0 ac 0
 .ends vouris_probed

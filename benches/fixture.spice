@@ -16,8 +16,10 @@ rclk clk_src clk 1k
 rclkl clkl_src clkl 1k
 
 * SOURCE NETWORK
-* The front end's 1 GOhm and 0.2 pF at each pin, returned to the device's own summing-node reference.
-bsrc vsrc 0 v=v(xdut.xcore.vcm)
+* The front end's 1 GOhm and 0.2 pF at each pin, returned to a fixed 0.70 V, the summing-node
+* reference at tt. CMFB2 carries the difference at the other corners, as it must with a real front end.
+.param vsource=0.70
+vsrc vsrc 0 dc {vsource}
 rs_p in_p vsrc 1g
 rs_n in_n vsrc 1g
 cs_p in_p 0 0.2p

@@ -8,10 +8,12 @@ rclk clk_src clk 1k
 xdut vdd 0 clk in_p in_n out_p out_n 0 0 0 vouris
 
 * SOURCE AND TERMINATION
-* No input current. In hold the output pins meet a bench source at the device's own reference.
+* No input current. The source network returns to a fixed 0.70 V, the summing-node reference at tt,
+* and in hold the output pins meet a bench source at the device's own reference.
+vsrc vsrc 0 dc 0.70
 bref ref 0 v=v(xdut.xcore.vcm)
-rs_p in_p ref 1g
-rs_n in_n ref 1g
+rs_p in_p vsrc 1g
+rs_n in_n vsrc 1g
 cs_p in_p 0 0.2p
 cs_n in_n 0 0.2p
 vt_p out_p ref 0

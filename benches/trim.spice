@@ -9,7 +9,7 @@ Vouris trim: settling of 4 nA steps and the sampling-loop gain, at the untrimmed
 * make large while a large capacitor ties the gates to the probe source. The input also takes an
 * alternating current for the summing-node capacitance.
 .subckt vouris_probed vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 probe_p probe_n
-xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n xg_p xg_n cm1 cm1 cm2 cm2 vouris_open
+xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n xg_p xg_n cm1 cm1 cm2 cm2 cm2h vouris_open
 lbreak_p x_p xg_p 1p
 lbreak_n x_n xg_n 1p
 cbreak_p xg_p probe_p 1e-30

@@ -2,37 +2,39 @@
 
 * OPEN CHANNEL
 * The channel with its two loops brought out: the class-AB gates (xg) apart from the hold plates (x),
-* and the CMFB2 amplifier output apart from its sampling switch. Loop-gain testbenches probe these pins.
-.subckt vouris_open vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n xg_p xg_n cm1o cm1i cm2o cm2s
+* and the CMFB2 amplifier output apart from its sampling switch. Loop-gain testbenches probe these pins,
+* and set the held CMFB2 control (cm2h) of a holding cell.
+.subckt vouris_open vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n xg_p xg_n cm1o cm1i cm2o cm2s cm2h
 xbias vdd vss trim0 trim1 trim2 vbn vbp vcp vbf vcm vouris_bias
 xphases clk s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b vdd vss vouris_phases
 xgm1 vdd vss sum_p sum_n g_p g_n vbn vbp vcp vrefg cm1o cm1i vouris_gm1
-xgm2 vdd vss xg_p xg_n x_p x_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2i vouris_gm2
+xgm2 vdd vss xg_p xg_n x_p x_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2h vouris_gm2
 
 * SAMPLING SWITCHES
-* S1 and S3 are four gates each, because a held cell's current flows through its own S3 and the
-* next cell's S1, and their resistance moves its summing node and so its held current.
-xs1_p1 in_p sum_p s1 s1b vdd vss vouris_switch
-xs1_p2 in_p sum_p s1 s1b vdd vss vouris_switch
-xs1_p3 in_p sum_p s1 s1b vdd vss vouris_switch
-xs1_p4 in_p sum_p s1 s1b vdd vss vouris_switch
-xs1_n1 in_n sum_n s1 s1b vdd vss vouris_switch
-xs1_n2 in_n sum_n s1 s1b vdd vss vouris_switch
-xs1_n3 in_n sum_n s1 s1b vdd vss vouris_switch
-xs1_n4 in_n sum_n s1 s1b vdd vss vouris_switch
+* S1 and S3 are four low-threshold gates each, because a held cell's current flows through its own S3
+* and the next cell's S1, and their resistance moves its summing node and so its held current. S2, S4
+* and S1d keep the standard gate, whose smaller channel charge sets the hold step on the plates.
+xs1_p1 in_p sum_p s1 s1b vdd vss vouris_switch_lvt
+xs1_p2 in_p sum_p s1 s1b vdd vss vouris_switch_lvt
+xs1_p3 in_p sum_p s1 s1b vdd vss vouris_switch_lvt
+xs1_p4 in_p sum_p s1 s1b vdd vss vouris_switch_lvt
+xs1_n1 in_n sum_n s1 s1b vdd vss vouris_switch_lvt
+xs1_n2 in_n sum_n s1 s1b vdd vss vouris_switch_lvt
+xs1_n3 in_n sum_n s1 s1b vdd vss vouris_switch_lvt
+xs1_n4 in_n sum_n s1 s1b vdd vss vouris_switch_lvt
 xs1d_p in_p vcm s1d s1db vdd vss vouris_switch
 xs1d_n in_n vcm s1d s1db vdd vss vouris_switch
 xs2_p g_p x_p s2 s2b vdd vss vouris_switch
 xs2_n g_n x_n s2 s2b vdd vss vouris_switch
-xs2_c cm2s cm2i s2 s2b vdd vss vouris_switch
-xs3_p1 sum_p out_p s3 s3b vdd vss vouris_switch
-xs3_p2 sum_p out_p s3 s3b vdd vss vouris_switch
-xs3_p3 sum_p out_p s3 s3b vdd vss vouris_switch
-xs3_p4 sum_p out_p s3 s3b vdd vss vouris_switch
-xs3_n1 sum_n out_n s3 s3b vdd vss vouris_switch
-xs3_n2 sum_n out_n s3 s3b vdd vss vouris_switch
-xs3_n3 sum_n out_n s3 s3b vdd vss vouris_switch
-xs3_n4 sum_n out_n s3 s3b vdd vss vouris_switch
+xs2_c cm2s cm2h s2 s2b vdd vss vouris_switch
+xs3_p1 sum_p out_p s3 s3b vdd vss vouris_switch_lvt
+xs3_p2 sum_p out_p s3 s3b vdd vss vouris_switch_lvt
+xs3_p3 sum_p out_p s3 s3b vdd vss vouris_switch_lvt
+xs3_p4 sum_p out_p s3 s3b vdd vss vouris_switch_lvt
+xs3_n1 sum_n out_n s3 s3b vdd vss vouris_switch_lvt
+xs3_n2 sum_n out_n s3 s3b vdd vss vouris_switch_lvt
+xs3_n3 sum_n out_n s3 s3b vdd vss vouris_switch_lvt
+xs3_n4 sum_n out_n s3 s3b vdd vss vouris_switch_lvt
 xs4 g_p g_n s4 s4b vdd vss vouris_switch
 
 * WIRE LOAD ESTIMATES
@@ -48,5 +50,5 @@ Cw_x_n x_n vss 2f
 
 * CHANNEL
 .subckt vouris vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0
-xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n x_p x_n cm1 cm1 cm2 cm2 vouris_open
+xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n x_p x_n cm1 cm1 cm2 cm2 cm2h vouris_open
 .ends vouris

@@ -23,9 +23,11 @@ XR7 res6 res7 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
 XR8 res7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=238
 
 * START-UP
-* With the core off, vcp floats up towards vdd and vcm falls to vss, so XSU pulls current out of vbp.
-* Once the core runs, XSU carries at most about 1.5 pA (fast_hot, where vcp sits above vcm).
-XSU vbp vcp vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, only has to unbalance the core
+* XCSU holds su near vdd through the supply ramp, so XSU pulls current out of vbp until the core
+* runs and XSN, a unit copy of the core current, discharges su. Nothing flows once su is low.
+XSU vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; microamps at full gate drive, starts the core within tens of us
+XSN su vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit
+XCSU su vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, about ten times the rest of su, still 7 pA of coupling on a 10 ms ramp
 
 * CASCODE GATE
 * One long diode at a current density forty times the cascode's gives the current source under the
@@ -37,7 +39,7 @@ XPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58
 * COMMON-MODE REFERENCE
 XPM1 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two unit copies, 10 nA sets the output resistance
 XPM2 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNM2 vcm vcm vcm_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide and short, so two Vgs give about 0.8 V at tt
+XNM2 vcm vcm vcm_mid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low threshold, so vcm sits about 0.1 V under two Vgs and the switches keep gate drive at 1.4 V
 XNM1 vcm_mid vcm_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, small enough to recover from a 10 mV step in 20 us
 

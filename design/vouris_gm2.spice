@@ -31,15 +31,16 @@ XMPD_n dm_n dm_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 XMPM_n sum_n dm_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD CAPACITORS
-* Top plate on x keeps Cx small; four units a side for the common-centroid array.
-XCH_p1 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_p2 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_p3 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_p4 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_n1 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_n2 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_n3 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCH_n4 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* Top plate on x keeps Cx small. Four units a side for the common-centroid array give 0.3 pF, which
+* holds the crossover at 4 nA near 55 kHz, below the parasitic poles of gm1 and the followers.
+XCH_p1 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_p2 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_p3 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_p4 x_p sum_p sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_n1 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_n2 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_n3 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
+XCH_n4 x_n sum_n sky130_fd_pr__cap_mim_m3_1 w=5.95 l=5.95
 
 * CMFB2
 * Senses the summing nodes against vcm and trims a small push current. cm2o is sampled onto cm2i
@@ -50,10 +51,11 @@ XMCS_p vdd sum_p tc_p vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMCR_p cm2o vcm tc_p vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCS_n vdd sum_n tc_n vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCR_n cm2o vcm tc_n vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCD cm2o cm2o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.5 nA at balance
-XMCP_p sum_p cm2i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 nA, range 0 to 2 nA
+XMCD1 cm2o cm2o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two copies of XMCP, so the push is half the diode current at every corner
+XMCD2 cm2o cm2o vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCP_p sum_p cm2i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a quarter of the two tails at balance, range 0 to 2.5 nA
 XMCP_n sum_n cm2i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN_p sum_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fixed 1 nA sink, centre of the CMFB2 range
+XMCN_p sum_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fixed 1 nA sink, inside the 0 to 2.5 nA of the push
 XMCN_n sum_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCM2 cm2i vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; holds the push current through the hold phase
 
@@ -64,9 +66,4 @@ XMR3_1 vrefg vrefg ar vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd
 XMR3_2 vrefg vrefg ar vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRA ar ar vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* WIRE LOAD ESTIMATES
-Cw_x_p x_p vss 2f
-Cw_x_n x_n vss 2f
-Cw_sum_p sum_p vss 4f ; includes the MIM bottom plate
-Cw_sum_n sum_n vss 4f
 .ends vouris_gm2
