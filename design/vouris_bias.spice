@@ -13,14 +13,8 @@ XMN2G vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 XMN2H vbp vbn res_top vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit pfet
 XMP2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1:1 mirror into XMN1
-XR1 res_top res1 vss sky130_fd_pr__res_xhigh_po_0p35 l=238 ; 8 x 238 um at 0.35 um, 13.9 Mohm for 5 nA
-XR2 res1 res2 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
-XR3 res2 res3 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
-XR4 res3 res4 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
-XR5 res4 res5 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
-XR6 res5 res6 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
-XR7 res6 res7 vss sky130_fd_pr__res_xhigh_po_0p35 l=238
-XR8 res7 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=238
+XCR res_top vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, a pole near 0.7 MHz, slows the resistor node in long transients
+XR1 res_top vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1904 ; one 1904 um body at 0.35 um, 13.9 Mohm for 5 nA, with no inner nodes to run away
 
 * START-UP
 * XCSU holds su near vdd through the supply ramp, so XSU pulls current out of vbp until the core
