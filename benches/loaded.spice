@@ -1,4 +1,4 @@
-Vouris loaded margin: loop gain of a tracking cell while the cell before it holds 0, +4 and -4 nA
+Vouris loaded margin: loop gain of a tracking cell while the cell before it holds 0, +4, -4, +7 and -7 nA
 .include design/vouris.spice
 .param code=4 ihold=0 settrack=1 rset=1e16 vplate_p=0 vplate_n=0 vcmfb=0 vsource=0.70
 
@@ -62,7 +62,7 @@ vt_n lout_n term 0
 .control
 set num_threads=1
 let index = 0
-foreach level 0 4n -4n
+foreach level 0 4n -4n 7n -7n
   alterparam ihold=$level
   alterparam settrack=1
   alterparam rset=1e16

@@ -13,6 +13,8 @@ SETTLE_TOLERANCE = 0.005   # 0.5 % of the step
 START_DELAY = 30e-6        # next cell settled after the hold begins
 END_MARGIN = 0.5e-6        # last read before the hold ends
 INPUT_LEAD = 1e-6          # input read before the sampling edge
+RECOVERY_TOLERANCE = 0.02  # 2 % of full scale, after an overload or a power-up
+OVERLOAD = 40e-9           # the overload track's input
 
 
 class MeasureError(Exception):
@@ -165,28 +167,67 @@ def thd_db(phases, values, highest=None):
 
 # SETTLING
 
-def settle_figures(columns, skip, tolerance=SETTLE_TOLERANCE):
-    """Track lengths come in (preset, test) pairs; the longest test of each direction is the reference."""
+def step_series(columns, skip):
+    """Test tracks of a settling record by direction, each with the size of its step.
+
+    The tracks after the warm-up come in pairs. A track is a test where the input differs by at
+    least half of full scale from that of the track before it, so a test may follow a preset or
+    the opposite test; a track without such a step is a preset."""
     time = columns["time"]
+    windows = samples(columns, 0)
     entries = samples(columns, skip)
     if len(entries) % 2:
-        raise MeasureError("settling tracks must come in preset and test pairs")
+        raise MeasureError("settling tracks must come in pairs")
+    levels = [value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD) for entry in windows]
     series = {}
-    for preset, test in zip(entries[0::2], entries[1::2]):
-        before = value_at(time, columns["input"], preset["track_end"] - INPUT_LEAD)
-        after = value_at(time, columns["input"], test["track_end"] - INPUT_LEAD)
+    for index in range(max(skip, 1), len(windows)):
+        before, after = levels[index - 1], levels[index]
         if abs(after - before) < 0.5 * FULL_SCALE:
-            raise MeasureError("a test track carries no step")
+            continue
         direction = "rising" if abs(after) > abs(before) else "falling"
-        length = test["track_end"] - test["track_start"]
-        held = value_at(time, columns["held"], test["hold_end"] - END_MARGIN)
-        series.setdefault(direction, []).append((length, held, abs(after - before)))
+        series.setdefault(direction, []).append((windows[index], abs(after - before)))
+    if not series:
+        raise MeasureError("the settling record carries no step")
+    for direction in ("rising", "falling"):
+        series.setdefault(direction, [])
+    return series
+
+
+def track_length(entry):
+    return entry["track_end"] - entry["track_start"]
+
+
+def settle_figures(columns, skip, tolerance=SETTLE_TOLERANCE):
+    """The longest test of each direction is the reference."""
+    time = columns["time"]
+    series = step_series(columns, skip)
     figures = {}
     for direction in ("rising", "falling"):
-        if len(series.get(direction, [])) < 2:
+        if len(series[direction]) < 2:
             raise MeasureError(f"no {direction} series")
-        figures[f"settle_{direction}_us"] = settle_time(series[direction], tolerance) * 1e6
+        points = [
+            (track_length(test), value_at(time, columns["held"], test["hold_end"] - END_MARGIN), step)
+            for test, step in series[direction]
+        ]
+        figures[f"settle_{direction}_us"] = settle_time(points, tolerance) * 1e6
     figures["settle_us"] = worst([figures["settle_rising_us"], figures["settle_falling_us"]])
+    return figures
+
+
+def overshoot_figures(columns, skip):
+    """Overshoot of the plates in the reference track of each direction, and the worse of the two.
+
+    The rising and falling references are equally long, so each is found within its own direction.
+    A falling step settles into the idle loop and may not overshoot at all."""
+    series = step_series(columns, skip)
+    figures = {}
+    for direction in ("rising", "falling"):
+        if not series[direction]:
+            raise MeasureError(f"no {direction} step")
+        reference = max((test for test, _ in series[direction]), key=track_length)
+        figures[f"overshoot_{direction}_pct"] = step_overshoot(
+            columns["time"], columns["plates"], reference["track_start"], reference["track_end"])
+    figures["overshoot_pct"] = worst([figures["overshoot_rising_pct"], figures["overshoot_falling_pct"]])
     return figures
 
 
@@ -217,8 +258,12 @@ def read_complex(path):
     return frequency, vectors
 
 
-def phase_margin(frequency, loop):
-    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency."""
+def phase_margin(frequency, loop, unstable_pole=False):
+    """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency.
+
+    With unstable_pole the open loop has one right-half-plane pole at low frequency, as a tracking cell
+    has with a holding cell before it: the gain can then start near 180 degrees, and the phase at the
+    crossing is read modulo 360."""
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise MeasureError("the loop gain is below unity at the lowest frequency")
@@ -226,7 +271,13 @@ def phase_margin(frequency, loop):
     if below.size == 0:
         raise MeasureError("the loop gain never falls below unity")
     phase = np.unwrap(np.angle(loop)) * 180 / math.pi
-    if not -180 < phase[0] <= 45:
+    if unstable_pole:
+        # Between the pole and the crossing the loop acts as an integrator, near -90 degrees.
+        middle = int(np.argmin(np.abs(np.log(frequency / (0.1 * frequency[below[0]])))))
+        if not -180 < math.fmod(phase[middle], 360) - 360 * (math.fmod(phase[middle], 360) > 0) < 0:
+            raise MeasureError(f"the loop gain is at {phase[middle]:.1f} degrees a decade below its crossing, "
+                               "not negative feedback")
+    elif not -180 < phase[0] <= 45:
         raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, not as negative feedback")
     upper = below[0]
     lower = upper - 1
@@ -234,6 +285,8 @@ def phase_margin(frequency, loop):
         raise MeasureError(f"the loop gain is zero at {frequency[upper]:.4g} Hz")
     weight = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
     crossing = phase[lower] + weight * (phase[upper] - phase[lower])
+    if unstable_pole:
+        crossing = math.fmod(crossing, 360) - 360 * (math.fmod(crossing, 360) > 0)
     return 180 + crossing, math.exp(math.log(frequency[lower]) + weight * math.log(frequency[upper] / frequency[lower]))
 
 
@@ -256,9 +309,7 @@ def summing_capacitance(frequency, admittance, plate_ratio):
 
 def trim_figures(folder, skip):
     figures = settle_figures(read_wrdata(os.path.join(folder, "settle.dat"), ["clk", "held", "input"]), skip)
-    plates = read_wrdata(os.path.join(folder, "plates.dat"), ["clk", "plates", "input"])
-    longest = max(samples(plates, skip)[1::2], key=lambda entry: entry["track_end"] - entry["track_start"])
-    figures["overshoot_pct"] = step_overshoot(plates["time"], plates["plates"], longest["track_start"], longest["track_end"])
+    figures.update(overshoot_figures(read_wrdata(os.path.join(folder, "plates.dat"), ["clk", "plates", "input"]), skip))
     for name in ("idle", "held"):
         frequency, (loop,) = read_complex(os.path.join(folder, f"loop_{name}.dat"))
         figures[f"pm_{name}_deg"], figures[f"crossover_{name}_khz"] = phase_margin(frequency, loop)
@@ -266,6 +317,77 @@ def trim_figures(folder, skip):
     frequency, (admittance, plate_ratio) = read_complex(os.path.join(folder, "csum.dat"))
     figures["csum_ff"] = summing_capacitance(frequency, admittance, plate_ratio)[0] * 1e15
     return figures
+
+
+def loaded_figures(folder):
+    """Lowest margin of the tracking cell's loop up to full scale held before it (0, +4, -4 nA), and
+    beyond it (+7, -7 nA), from the files that the deck wrote in that order."""
+    margins = {}
+    for index, held in enumerate(("0", "+4", "-4", "+7", "-7")):
+        frequency, (loop,) = read_complex(os.path.join(folder, f"loaded_{index}.dat"))
+        margin, crossover = phase_margin(frequency, loop, unstable_pole=True)
+        print(f"held {held} nA: phase margin {margin:.1f} degrees at {crossover / 1e3:.1f} kHz")
+        margins[held] = margin
+    return {
+        "pm_loaded_deg": min(margins[held] for held in ("0", "+4", "-4")),
+        "pm_loaded_7na_deg": min(margins["+7"], margins["-7"]),
+    }
+
+
+# RECOVERY
+
+def sample_error(columns, entry):
+    """Larger error of the held value at the start and the end of a hold, in parts of full scale."""
+    time = columns["time"]
+    sampled = value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD)
+    start = value_at(time, columns["held"], entry["track_end"] + START_DELAY)
+    end = value_at(time, columns["held"], entry["hold_end"] - END_MARGIN)
+    return sampled, max(abs(start + sampled), abs(end + sampled)) / FULL_SCALE
+
+
+def overload_figures(columns, skip):
+    """Periods after the overload track until every later held value lies within tolerance.
+
+    The first sample after the start-up periods must be the overload. A record whose last sample still
+    misses gives every sample after the overload."""
+    entries = samples(columns, skip)
+    if len(entries) < 3:
+        raise MeasureError("an overload record needs the overload and at least two samples after it")
+    overload, _ = sample_error(columns, entries[0])
+    if abs(abs(overload) - OVERLOAD) > 0.05 * OVERLOAD:
+        raise MeasureError(f"the first sample holds {overload * 1e9:+.2f} nA, not the {OVERLOAD * 1e9:.0f} nA overload")
+    misses = [sample_error(columns, entry)[1] > RECOVERY_TOLERANCE for entry in entries[1:]]
+    last = max((index for index, miss in enumerate(misses) if miss), default=-1)
+    return {"recovery_periods": last + 1}
+
+
+def powerup_figures(columns, skip):
+    """Worst difference between each held sample and the one a sine period later, in the last two periods.
+
+    Comparing like phases leaves out the loop's lag and its settled gain error, which other rows judge.
+    A latched pair of cells can repeat itself exactly, so the last period must also be the full-scale
+    sine within 10 %."""
+    time = columns["time"]
+    entries = samples(columns, skip)
+    if len(entries) < 12 or len(entries) % 2:
+        raise MeasureError(f"the power-up record needs two sine periods of samples after the start, got {len(entries)}")
+    count = len(entries) // 2
+    phases = np.array([value_at(time, columns["phase"], entry["track_end"]) for entry in entries])
+    held = np.array([value_at(time, columns["held"], entry["hold_end"] - END_MARGIN) for entry in entries])
+    if np.max(np.abs(np.mod(phases[count:] - phases[:count] + math.pi, 2 * math.pi) - math.pi)) > 0.02:
+        raise MeasureError("the two periods of samples do not meet the sine at the same phases")
+    # The cell inverts: held = -A sin(phase - lag) = -A cos(lag) sin(phase) + A sin(lag) cos(phase).
+    basis = np.column_stack([-np.sin(phases[count:]), np.cos(phases[count:])])
+    (cosine, sine), _, rank, _ = np.linalg.lstsq(basis, held[count:], rcond=None)
+    if rank < 2:
+        raise MeasureError("the sample phases do not determine the settled sine")
+    amplitude = math.hypot(cosine, sine)
+    if abs(amplitude - FULL_SCALE) > 0.1 * FULL_SCALE:
+        raise MeasureError(f"the last sine period holds {amplitude * 1e9:.2f} nA, not the full-scale input")
+    return {
+        "powerup_error_pct": float(np.max(np.abs(held[:count] - held[count:]))) / FULL_SCALE * 100,
+        "powerup_amplitude_na": amplitude * 1e9,
+    }
 
 
 # CMFB
@@ -298,7 +420,7 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["function", "thd", "trim", "cmfb"])
+    parser.add_argument("bench", choices=["function", "thd", "trim", "cmfb", "loaded", "overload", "powerup"])
     parser.add_argument("data", help="wrdata file written by the deck (for trim and cmfb, its folder)")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks to leave out")
     args = parser.parse_args(argv)
@@ -311,6 +433,12 @@ def main(argv=None):
             figures = thd_figures(read_wrdata(args.data, ["clk", "held", "phase"]), args.skip)
         elif args.bench == "trim":
             figures = trim_figures(args.data, args.skip)
+        elif args.bench == "loaded":
+            figures = loaded_figures(args.data)
+        elif args.bench == "overload":
+            figures = overload_figures(read_wrdata(args.data, ["clk", "held", "input"]), args.skip)
+        elif args.bench == "powerup":
+            figures = powerup_figures(read_wrdata(args.data, ["clk", "held", "phase"]), args.skip)
         else:
             figures = cmfb_figures(args.data)
     except MeasureError as error:

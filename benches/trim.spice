@@ -26,6 +26,9 @@ iac_n 0 in_n dc 0 ac 0
 set num_threads=1
 
 * SETTLING
+* The print step of 0.2 us is also the largest step that ngspice takes, and it must stay. At 0.5 us
+* the plates' overshoot read 0.4 points high and the held value after a 10 us track moved by 0.2 %
+* of the step. Most of the run time goes to the clock edges, so the schedule keeps its tracks few.
 save v(clk) i(vm_p) i(vm_n) @iin_p[current] @iin_n[current] v(xdut.x_p) v(xdut.x_n)
 tran 0.2u $&settle_stop uic
 let held = i(vm_p)-i(vm_n)

@@ -3,29 +3,34 @@
 
 import os
 
-PERIOD = 100e-6
 TRACK = 50e-6
-WARMUP_PERIODS = 3
-PRESET = 60e-6
 HOLD = 50e-6
-TEST_LENGTHS = [10e-6, 15e-6, 20e-6, 25e-6, 30e-6, 35e-6, 40e-6, 45e-6, 50e-6, 300e-6]
+OPENING = 400e-6       # first track, from the supply ramp on
+WARMUP_TRACKS = 2      # complete tracks after it, which the post script skips
+TEST_LENGTHS = [300e-6, 50e-6, 45e-6, 40e-6, 35e-6, 30e-6, 25e-6, 20e-6]
 STEP = 4e-9
 EDGE = 20e-9
 
 
 def clock_points():
-    """Track windows as (start, end): warm-up periods, then preset and test pairs, rising then falling."""
+    """Track windows as (start, end) with their input levels: warm-up, then a rising and a falling test
+    of each length, longest first.
+
+    Every test starts from the state that the one before it left, the opposite step of the same or
+    the next longer length, so no preset track is needed. The rising reference follows the warm-up."""
     # The record opens in track, so that the operating point of the loop-gain runs is a tracking one.
-    windows = [(0.0, TRACK)] + [(k * PERIOD + TRACK, (k + 1) * PERIOD) for k in range(1, WARMUP_PERIODS)]
-    levels = [0.0] * WARMUP_PERIODS
-    now = WARMUP_PERIODS * PERIOD + HOLD
-    for before, after in ((0.0, STEP), (STEP, 0.0)):
-        for length in TEST_LENGTHS:
-            windows.append((now, now + PRESET))
-            levels.append(before)
-            now += PRESET + HOLD
+    # A long first track lets the device's bias and common mode settle without clock edges, which
+    # cost most of the run time. The two tracks after it start the next cell, which holds until then.
+    windows = [(0.0, OPENING)]
+    now = OPENING + HOLD
+    for _ in range(WARMUP_TRACKS):
+        windows.append((now, now + TRACK))
+        now += TRACK + HOLD
+    levels = [0.0] * len(windows)
+    for length in TEST_LENGTHS:
+        for level in (STEP, 0.0):
             windows.append((now, now + length))
-            levels.append(after)
+            levels.append(level)
             now += length + HOLD
     # a last short track closes the last hold
     windows.append((now, now + 10e-6))

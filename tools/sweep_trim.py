@@ -11,7 +11,8 @@ import sys
 
 WORKERS = int(os.environ.get("SWEEP_WORKERS", "4"))
 
-FIGURES = ["settle_rising_us", "settle_falling_us", "settle_us", "overshoot_pct", "pm_idle_deg", "pm_held_deg", "csum_ff"]
+FIGURES = ["settle_rising_us", "settle_falling_us", "settle_us", "overshoot_rising_pct", "overshoot_falling_pct",
+           "overshoot_pct", "pm_idle_deg", "pm_held_deg", "csum_ff"]
 
 
 def run_code(config, corner, code):
