@@ -6,7 +6,7 @@ CORNER ?= tt
 SETUP_STAMP := build/setup.stamp
 SIM_RUN = build/sim/spec/function/tt_code_$(CODE).0
 
-.PHONY: all setup check-tools sim test sweep-trim sizing schedule clean
+.PHONY: all setup check-tools layout sim test sweep-trim crossings offset-budget sizing schedule clean
 
 all: test
 
@@ -23,6 +23,10 @@ check-tools:
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: $(SIGNOFF) is not on PATH" >&2; exit 2; }
 	@test -n "$(PDK_ROOT)" -a -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "error: the sky130A kit is not under PDK_ROOT ($(PDK_ROOT))" >&2; exit 2; }
 
+# LAYOUT
+layout: setup
+	$(PYTHON) layout/vouris_gm2.py
+
 # MAIN JOB
 # The whole channel at tt on the step pattern, with its input and held values and a plot.
 sim: setup check-tools
@@ -32,14 +36,25 @@ sim: setup check-tools
 	$(PYTHON) tools/plot_function.py $(SIM_RUN)/function.dat build/sim_function.png
 
 # TESTS
-test: setup check-tools
+test: setup check-tools layout
 	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run signoff/vouris_gm2.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED SWEEPS
 # Settling and loop margins at every trim code at one corner; too long for CI.
 sweep-trim: setup check-tools
 	$(PYTHON) tools/sweep_trim.py $(CONFIG) $(CORNER) doc/results/sweep_trim_$(CORNER).csv
+
+# Held offset by device group at tt, from threshold shifts of every device, beside the offset
+# testbench's own mismatch samples; about an hour on three cores.
+offset-budget: setup check-tools
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --out build/offset_budget/samples -j 3
+	$(PYTHON) tools/offset_budget.py --out build/offset_budget/runs -j 3 --samples build/offset_budget/samples
+
+# Shortest testbench of each block at the crossing corners; too long for CI.
+crossings: setup check-tools layout
+	$(PYTHON) tools/crossings.py doc/results/crossings.csv
 
 # GENERATED FILES
 sizing: setup

@@ -25,7 +25,9 @@ vt_n out_n ref 0
 .nodeset v(xdut.xcore.vbn)={0.45*preset} v(xdut.xcore.vbp)={(vdd-0.85)*preset} v(xdut.xcore.xbias.res_top)={0.07*preset}
 .save v(xdut.xcore.xbias.res_top)
 
-.option method=gear
+* The xhigh_po body of the bias can still run away numerically on the 10 ms ramp at the default
+* tolerance, so this testbench alone keeps reltol at 1e-4.
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set reference = v(xdut.xcore.xbias.res_top)
@@ -54,7 +56,7 @@ set whole_fast = $&whole
 
 * 10 MS RAMP
 * With a 20 us step the xhigh_po resistor ran away numerically in the whole channel (hundreds of
-* megavolts). A 2 us step alone still did at tt; with the configuration's reltol of 1e-4 it holds.
+* megavolts), so the step is limited to 2 us.
 alterparam ramp=10m
 reset
 tran 2u 12m 0 2u uic

@@ -136,3 +136,154 @@ Second review
      - Still open: the loop runs use the bench source. The next cell's overshoot in the function
        testbench shows the loaded case in the time domain.
      - function.load_overshoot_pct; the loaded margin is on the pending list.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed against its own runs at the three corners. Each case below was seen in a
+testbench run, and the last column names the row or figure that now covers it. Figures are from
+``signoff sim`` runs of 2026-12-22 and 2026-12-23, on the schematic unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 33 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The channel latched on its first 4 nA hold at slow_cold. The bias started 400 us after the
+       ramp (the next cell's after more than 1.2 ms), CMFB2 ran out of range, and the switches of
+       the current path were nearly off at VCM_SUM 0.9 V and 1.4 V.
+     - Blocks function, thd, settling at slow_cold
+     - A start-up from a capacitor-held node (24 us at slow_cold), CMFB2's push diode made of two
+       copies of the push device, VCM_SUM lowered to 0.80 V at slow_cold by a low-threshold diode,
+       and low-threshold gates for S1 and S3 (vouris_switch_lvt). function reads 1.45 % at
+       slow_cold on the schematic and 2.65 % with vouris_gm2 extracted, which stands on the pending
+       list.
+     - The function, thd and trim testbenches at slow_cold; startup.start_us; cmfb at slow_cold.
+   * - V2
+     - A railed state was never cleared: a track at ten times full scale latched the device and
+       the next cell at hundreds of nanoamps for good.
+     - Blocks function after an overload
+     - A current bound under each flipped follower (about 26 nA a side at tt), so a holding cell's
+       negative conductance stays below the tracking cell's gm1. Power-up with the sine present
+       needed no change once the start-up and CMFB2 were fixed.
+     - Own rows overload_recovery (at most 2 periods) and powerup_with_signal (at most 2 %) at
+       every corner.
+   * - V3
+     - The loaded loop rang: 37 degrees at slow_cold and 41 at tt with 4 nA held before it, while
+       the bench-source margin read 57 degrees.
+     - Blocks function at slow_cold
+     - CH raised to 0.3 pF and gm1 to 100 nA of tail current, and the drawn core's follower nodes
+       kept short. The crossover at 4 nA moved from 80 to 56 kHz. The loaded margin at slow_cold
+       reads 59 degrees on the schematic and 53 degrees extracted.
+     - Own row loaded_phase_margin (the loaded testbench) at every corner.
+   * - V4
+     - Offset 144 pA worst of 30 against 100 pA.
+     - Blocks offset
+     - The folding sources of gm1 mirror a local diode fed by two tail units, with low-threshold
+       cascodes. The worst of 30 samples is 90 pA at tt (extracted core), against 144 pA before.
+       The aim of 50 pA is not reached.
+     - offset.offset_pa over 30 samples; the offset-budget make target.
+   * - V5
+     - Four held_gain samples read 2.04 to 2.36 %, two latched.
+     - Blocks held_gain
+     - The latching sample was a next cell whose tail outran its folding sources (two bias mirrors
+       apart), which the local folding diode removes. The worst of 30 samples reads 1.51 %.
+     - held_gain over 30 samples.
+   * - V6
+     - The source network returned to a copy of the device's own VCM_SUM, so no testbench showed
+       the common-mode difference of a real front end.
+     - False pass
+     - The source network returns to a fixed 0.70 V at every corner (the tt value of VCM_SUM).
+       The next cell's termination keeps its own reference.
+     - Every whole-channel testbench.
+   * - V7
+     - The recorded trim sweep read an overshoot of 3.2e-7 % at code 3.
+     - False pass
+     - The overshoot of each direction is taken from its own reference track.
+     - trim.overshoot_pct and its test on the recorded code 3 plates.
+   * - V8
+     - CI took 2108 s, with reltol 1e-4 on every run against a resistor runaway.
+     - Costs CI time
+     - The bias resistor is one xhigh_po body with no inner nodes, plus 50 fF on its top node, and
+       the tolerance is the default again. The trim and thd records were shortened.
+     - The CI time in the README.
+   * - V9
+     - The measurement tests built their records in code.
+     - Minor
+     - The known-answer and garbled inputs are small files in tests/cases with their generator.
+     - pytest.
+
+Review of the changed plan
+--------------------------
+
+The changes of the corners work (the current bound, vouris_switch_lvt, CH at 0.3 pF with gm1 at
+100 nA of tail current, the lower VCM_SUM, the new start-up, the fixed source return and the three
+new testbenches) were reviewed once more before they were committed, by a reviewer who had only
+the specification and the changed plan and worked hand and small-script estimates, with no
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 33 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - With CH at 0.3 pF and IB2 near 1 nA the hold coupling approaches 51 pA/mV, which puts the
+       worst of 30 samples near 105 to 115 pA.
+     - Blocks offset
+     - The nominal sample reads 31 pA/mV at tt. The offset budget note gives the 30-sample
+       figure on the changed circuit and the fix of its largest term.
+     - offset.offset_pa and offset.coupling_pa_per_mv over 30 samples at tt.
+   * - C2
+     - The same coupling and CH raise the held-noise estimate to about 18 pA at tt, which gives
+       47.5 dB of dynamic range at fast_hot against 48 dB, and loses the stretch row.
+     - Blocks dynamic_range (model)
+     - Not fixed yet: the model and its noise runs are not built. The point on the CH and IB2 line
+       is to be chosen again with them.
+     - model.dr_db (pending).
+   * - C3
+     - A power-up row that compares each sample with the input at the sampling edge fails on the
+       loop's lag alone (about 3 % at 1 kHz), and a corner that just meets the THD row fails too.
+     - False fail
+     - Each held sample of the second millisecond is compared with the one a sine period later,
+       and the last period must be the full-scale sine within 10 %, so a latch that repeats itself
+       cannot pass.
+     - powerup.powerup_error_pct (own row powerup_with_signal).
+   * - C4
+     - The block budgets add to about 167 nA at code 7, not 160 nA.
+     - Minor
+     - The measured figure is 160 nA at tt, code 7, clock running; the architecture table is an
+       estimate.
+     - supply.iq_na.
+   * - C5
+     - The loaded testbench stops at 4 nA, while the dynamic-range budget assumes a -34 dB input
+       near 7 nA, where the crossover and the predecessor's conductance are higher.
+     - Costs margin
+     - The testbench also holds +7 and -7 nA and prints their margin, 24 degrees at slow_cold on
+       the schematic. Not fixed: the row covers full scale, and the model is to find the -34 dB
+       input with this in view.
+     - loaded.pm_loaded_7na_deg.
+   * - C6
+     - The inductors of the loaded testbench resonate with the plates, which can put phase steps
+       into the sweep.
+     - Minor
+     - The inductors are 1e12 H (resonance near 0.3 Hz, below the 10 Hz start), and the crossing
+       phase is read modulo 360.
+     - The loaded testbench and the phase-margin tests.
+   * - C7
+     - At the clock edge a cell's S3 opens and the next cell's S2 opens, each as the first event
+       of its own generator, so the next cell can lose its input for the difference of the two
+       delays while it still tracks (about 1.7 % at 200 ns).
+     - Minor
+     - Not fixed: it needs a change of the phase timing, which is left for the integrator that
+       chains the cells. The next cell's held values are not read by any testbench yet.
+     - Not covered.

@@ -1,6 +1,6 @@
 # Vouris
 
-Vouris is one channel of a fully differential current-mode sample-and-hold for the analog front end of an implantable neural-recording chip, designed at transistor level on the sky130A PDK. It samples a nanoamp differential input current at 10 kS/s, holds it for the next stage, and draws about 140 nA from a 1.4 to 1.8 V supply.
+Vouris is one channel of a fully differential current-mode sample-and-hold for the analog front end of an implantable neural-recording chip, designed at transistor level on the sky130A PDK. It samples a nanoamp differential input current at 10 kS/s, holds it for the next stage, and draws about 178 nA at 1.6 V from a 1.4 to 1.8 V supply.
 
 The channel is a two-stage closed sampling loop. A folded-cascode stage (gm1) senses the summing nodes and drives the hold plates, and a weak-inversion class-AB transconductor (gm2) closes the loop onto the summing nodes themselves. The hold capacitors (cap_mim_m3_1) sit between the plates and the summing nodes, so they are Miller-connected around gm2, and in track the loop forces the class-AB output current to equal the input. When the plate switches open, the class-AB gates are frozen and the summing nodes are steered to the output pins, where the cell delivers the held current into the next cell. The design follows High-Precision, Class-AB Current-Mode Subthreshold CMOS Sample and Hold Circuit (Sawigun and Serdijn, IEEE Transactions on Circuits and Systems I, 2011), Sections II-C and IV.
 
@@ -27,41 +27,45 @@ The cell inverts, as every second-generation current memory does: a cell fed +4 
 | out_p, out_n | output | held differential current, drawn from the next cell's summing nodes in hold |
 | trim2, trim1, trim0 | input | static code of the class-AB bias, IB2 = (4 + code)/8 of nominal, code 4 untrimmed |
 
-Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak of i_d.
+Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak ## Results
 
-## Results
-
-The table lists every row of the specification and the project's own rows, as `signoff run signoff/vouris.toml` printed them on the schematic (no block is drawn yet). Figures are from the run of 2026-12-22 on this machine, at trim code 4 except where stated. "Pending" marks a row that stands in signoff/pending with its reason.
+The table lists every row of the specification and the project's own rows. The figures come from `signoff sim` runs of every testbench at the three corners on 2026-12-23 (one run of all testbenches, one of the 30 offset samples), at trim code 4, with vouris_gm2 extracted from its layout and the other blocks as schematics. "Pending" marks a row that stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical: held against sampled input, of 4 nA | at most 2 % | 1.37 % | | | met |
-| function | at most 2 % | 1.37 % | 14343 % | 1.11 % | pending (slow_cold) |
-| thd, 4 nA, 1 kHz (row asks for the extracted core) | at most -34 dB | -42.4 dB | +15.3 dB | -46.7 dB | pending (slow_cold, layout) |
-| settling, 4 nA step, slower of rising and falling, code 4 | at most 40 us | 20 us | 300 us | 15 us | pending (slow_cold, no trim) |
-| phase_margin_idle, code 4 | at least 45 deg | 77.0 | 78.7 | 75.5 | met |
-| phase_margin_held, code 4 | at least 45 deg | 56.8 | 50.3 | 61.0 | met |
-| offset, worst of 30 mismatch samples | at most 100 pA | 144 pA | | | pending |
-| quiescent_current, code 7 | at most 200 nA | 141 nA | | | met |
+| function_typical: held against sampled input, of 4 nA | at most 2 % | 0.97 % | | | met |
+| function | at most 2 % | 0.97 % | 2.65 % | 0.76 % | pending (slow_cold) |
+| thd, 4 nA, 1 kHz, extracted core | at most -34 dB | -39.2 dB | -34.9 dB | -43.5 dB | met |
+| settling, 4 nA step, slower of rising and falling, code 4 | at most 40 us | 35 us | 50 us | 25 us | pending (slow_cold, no trim) |
+| phase_margin_idle, code 4 | at least 45 deg | 79.5 | 81.1 | 78.3 | met |
+| phase_margin_held, code 4 | at least 45 deg | 65.1 | 61.3 | 68.2 | met |
+| offset, worst of 30 mismatch samples | at most 100 pA | 90.1 pA | | | met |
+| quiescent_current, code 7 | at most 200 nA | 177.9 nA | | | met |
 | dynamic_range (model) | at least 48 dB | | | | pending, model not built |
 | dynamic_range_stretch (model) | at least 54 dB | | | | stretch, model not built |
 | model_agreement | at most 3 dB | | | | pending, model not built |
-| cmfb1_phase_margin, codes 0 and 7, track and hold | at least 45 deg | 94.8 | no value | 95.2 | pending (slow_cold) |
-| cmfb2_phase_margin, codes 0 and 7, track | at least 45 deg | 95.9 | no value | 93.8 | pending (slow_cold) |
-| startup, worse of 100 us and 10 ms ramps | at most 1000 us | 78 us | 572 us | 11 us | met |
-| held_gain (own), +4 and -4 nA, worst of 30 samples | at most 2 % | 26683 % | | | pending |
+| cmfb1_phase_margin, codes 0 and 7, track and hold | at least 45 deg | 99.3 | 99.7 | 103.7 | met |
+| cmfb2_phase_margin, codes 0 and 7, track | at least 45 deg | 92.6 | 95.6 | 91.3 | met |
+| startup, worse of 100 us and 10 ms ramps | at most 1000 us | 31.6 us | 55.4 us | 0.9 us | met |
+| held_gain (own), +4 and -4 nA, worst of 30 samples | at most 2 % | 1.51 % | | | met |
+| loaded_phase_margin (own), predecessor holding 0, +4, -4 nA | at least 45 deg | 58.8 | 52.9 | 63.3 | met |
+| overload_recovery (own), periods after 40 nA | at most 2 | 1 | 7 | 0 | pending (slow_cold) |
+| powerup_with_signal (own), 4 nA sine from time zero | at most 2 % | 0.06 % | 0.00 % | 0.00 % | met |
 | phase_gap_min (own) | at least 10 ns | 23.8 ns | 43.1 ns | 13.3 ns | met |
 | phase_gap_max (own) | at most 200 ns | 35.6 ns | 65.0 ns | 19.5 ns | met |
+| gm2_common_mode (own, vouris_gm2 alone), 50 mV gate common-mode step at 4 nA | at most 2 % | 1.31 % | 1.32 % | 1.25 % | met |
 
-Other figures of the same run at tt: droop 4.7 pA over the hold, next cell's overshoot 12.2 %, closed-loop overshoot 3.4 %, summing-node capacitance 441 fF, coupling in hold 22 to 49 pA/mV over the 30 samples, crossover 27 kHz idle and 78 kHz at 4 nA. The planted start-up fault (start-up device's gate tied to vss) is caught.
+Other figures of the same runs:
 
-Where the first cut differs from the plan's budgets:
+- The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 37 degrees at tt, 25 at slow_cold and 47 at fast_hot. It is printed and gates nothing.
+- At tt: droop 15.8 pA over the hold, next cell's overshoot 5.7 %, closed-loop overshoot 0.9 %, summing-node capacitance 512 fF, crossover 17.7 kHz idle and 51.7 kHz at 4 nA. The quiescent current at code 7 is 132 nA at slow_cold and 252 nA at fast_hot (1.8 V, 70 C).
+- The slow_cold misses of function and overload_recovery come from a systematic held offset of 21 pA at zero input at that corner, which the extracted cell's unbalanced couplings between the CMFB2 control and the two plates cause (0.1 pA at tt). The schematic reads 1.4 % for function at slow_cold.
+- The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.69 to 1.35 %, loaded margin 54.7 to 62.8 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
+- vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and both planted faults (start-up gate on vss, a hold-capacitor via left out) are caught.
 
-- Quiescent current is about 140 nA at tt (plan: 100 nA). gm1 takes about 105 nA, because the loaded loop at 4 nA needs about 1.1 uS and its output branch was raised to 10 nA to survive mismatch.
-- CH is 0.2 pF and the class-AB quiescent current I0 is 0.25 nA per device, chosen from the sweep in sizing/ (the plan's 0.15 pF gave too little damping at 4 nA with the predecessor's load).
-- S2 uses the switch cell's default channel length, and S1 and S3 are four switch cells each (see doc/failures).
-- The phase generator's gaps come from kit xhigh_po resistors on inner nodes rather than from gate delays alone, and it draws about 2.5 nA against a 2 nA budget.
-- The slow_cold corner does not work yet: the list in signoff/pending gives the cases.
+The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance.
+
+ cases.
 
 ## Use
 
@@ -69,7 +73,8 @@ The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with n
 
 ```
 make sim [CODE=4]    # the whole channel at tt on the step pattern 0, +4, -4, +2, -1 nA
-make test            # pytest, then signoff run on signoff/vouris.toml (what CI runs)
+make layout          # draws vouris_gm2 into build/gds/vouris_gm2.gds
+make test            # layout, pytest, then signoff run on signoff/vouris_gm2.toml and signoff/vouris.toml (what CI runs)
 ```
 
 `make sim` prints each sampled input with its held value at the start and the end of the hold, and writes build/sim_function.png. A code outside 0 to 7, a missing ngspice or kit, and a testbench log with no figure each stop it with an error.
@@ -78,8 +83,10 @@ Longer runs are make targets whose results are committed:
 
 - `make sweep-trim CORNER=tt` runs the trim testbench at every code and writes doc/results/sweep_trim_tt.csv.
 - `make sizing` remakes the gm/ID table and the hold sweep in sizing/.
+- `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges (ff at 70 C and 1.4 V with passives low, ss at 0 C and 1.4 V with passives low, ff at 70 C and 1.8 V with passives high) and writes doc/results/crossings.csv.
+- `make offset-budget` writes the held-offset budget by device group (doc/offset_budget.md).
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The whole `signoff run` took 11 min 44 s of wall time (76 min of CPU) on 8 cores on 2026-12-22, against the 30-minute aim. The last `.ci/run` on a clean clone with an empty HOME took 13 min 4 s on 8 cores (84 min of CPU) and ended in SIGNOFF OPEN, with 98 pytest cases passed.
+CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. CI_TIME_LINE
 
 ## Layout of the project
 
@@ -89,6 +96,7 @@ CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signof
 | benches/ | ngspice testbenches, the shared fixture, and measure.py, which computes their figures |
 | signoff/ | the configuration, the locked rows and the pending list |
 | sizing/ | gm/ID, gate-delay and hold-sweep tables with their generators |
-| tests/ | pytest cases and the planted faults |
+| layout/ | the gdstk script that draws vouris_gm2, and its plot |
+| tests/ | pytest cases, their input files (tests/cases, with their generator) and the planted faults |
 | doc/ | the design review, block notes, design failures and recorded sweeps |
-| tools/ | the plot of `make sim` and the trim sweep |
+| tools/ | the plot of `make sim`, the trim sweep and the crossing runs |

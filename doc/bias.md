@@ -1,6 +1,6 @@
 # Bias block (vouris_bias)
 
-The bias is a beta multiplier in weak inversion. Eight unit nfets (W=1 L=4) with 13.9 Mohm of res_xhigh_po_0p35 under their sources set the current against one unit diode, so the core carries about 68 mV / 13.9 Mohm = 4.9 nA in each branch at tt. The unit diodes of the core are the vbn and vbp outputs themselves, which saves two mirror branches. Every current ratio is built from repeated unit devices, because in this kit's models the weak-inversion current is far from proportional to W (see the failure note on width scaling).
+The bias is a beta multiplier in weak inversion. Eight unit nfets (W=1 L=4) with 13.9 Mohm of res_xhigh_po_0p35 (one 1904 um body, with 50 fF on its top node) under their sources set the current against one unit diode, so the core carries about 68 mV / 13.9 Mohm = 4.9 nA in each branch at tt. The unit diodes of the core are the vbn and vbp outputs themselves, which saves two mirror branches. Every current ratio is built from repeated unit devices, because in this kit's models the weak-inversion current is far from proportional to W (see the failure note on width scaling).
 
 ## Ports
 
@@ -12,20 +12,20 @@ The bias is a beta multiplier in weak inversion. Eight unit nfets (W=1 L=4) with
 | vbp | output | gate of a pfet W=1 L=4 (source at vdd) carrying the unit current |
 | vcp | output | gate of a pfet W=2 L=1 cascode at 5 nA over a vbp current source |
 | vbf | output | gate of a pfet W=1 L=4 carrying (4 + code)/8 nA |
-| vcm | output | summing-node common mode, two stacked nfet Vgs, 0.25 pF MIM decoupling |
+| vcm | output | summing-node common mode, a low-threshold nfet Vgs over a standard one, 0.25 pF MIM decoupling |
 
 Every output drives gates only, except vcm, which also sees the switched input pins.
 
 ## Circuit
 
 - The cascode gate comes from one pfet diode (W=0.5 L=20) fed with a unit current from vbn. It runs at about forty times the cascode's current density, so its Vsg exceeds the cascode's by about 0.15 V, which is the Vsd left to the current source. A stack of ten long pfets, used first, gave more margin but took milliseconds to settle at slow_cold.
-- vcm is a stack of two nfet diodes (W=8 L=1) fed with 10 nA by two unit pfets. The current is set by the output resistance, not by the level.
+- vcm is a stack of two nfet diodes (W=8 L=1, the upper one low-threshold) fed with 10 nA by two unit pfets. The current is set by the output resistance, not by the level. It sits at 0.80 V at slow_cold, 0.70 V at tt and 0.57 V at fast_hot, so the switches of the current path keep gate drive at 1.4 V.
 - The trim mirror takes 1 nA from vbp through a long pfet stack into a diode of eight nfet units (W=0.5 L=2, small so that the node charges quickly). Four units always feed vbf, and the trim bits switch one, two and four more units through drain-side switches.
-- The start-up device XSU has its gate at vcp, its drain at vbp and its source at vcm. With the core off, vcp floats up towards vdd and vcm is pulled to vss, so XSU draws current out of vbp and the core leaves the zero state at any ramp rate. Once the core runs, XSU is nearly off. At tt and slow_cold vcp is below vcm, and at fast_hot vcp is 0.22 V above vcm and XSU carries about 1.5 pA, 0.02% of the core current (operating points of the current cell). The circuit needs no capacitor and draws no static current.
+- The start-up device XSU (W=0.42 L=1) pulls current out of vbp while its gate, node su, is high. A 50 fF MIM capacitor from su to vdd holds su near vdd through the supply ramp, and a unit nfet on vbn discharges it once the core runs, so XSU is off in operation and no static current flows. The first start-up, with its gate on vcp and its source on vcm, started the core hundreds of microseconds after the ramp at slow_cold (see the failure note).
 
 ## Results
 
-The table below was made by the block's first version, with the ten-pfet cascode stack and W=1 L=8 trim units. The cascode gate and trim units have changed since, and the table has not been remade.
+The table below was made by the block's first version, with the ten-pfet cascode stack, W=1 L=8 trim units, eight resistor segments, two standard vcm diodes and the first start-up. All of these have changed since, and the table has not been remade; the vcm levels above and the start-up times below are from the present block.
 
 Operating points from a scratch characterisation deck (plain ngspice, corners built as signoff builds them). The test devices have their drains at 0.8 V from their source rail. The cascode check uses a W=1 L=4 x5 source at vbp with a W=2 L=1 cascode carrying one unit current. A single W=5 L=4 source gives the same Vsd to within 1 mV.
 
@@ -45,10 +45,10 @@ Operating points from a scratch characterisation deck (plain ngspice, corners bu
 
 benches/startup.spice reads the reference current as the voltage across the core resistor, v(xbias.res_top). It first finds the running point with .nodeset, then ramps the supply in 100 us and in 10 ms and prints the later of the two settling times as start_us.
 
-| Corner | start_us | With tests/faults/startup_gate_to_vss.patch |
-|---|---|---|
-| tt | 19 | 1e6 (core still off after 2 ms) |
-| slow_cold | 137 | 1e6 |
-| fast_hot | 0 | 1309 (the core starts on leakage) |
+| Corner | start_us (present block, 2026-12-23) |
+|---|---|
+| tt | 31.6 |
+| slow_cold | 55.4 |
+| fast_hot | 0.9 |
 
-The 10 ms ramp always settles before the supply reaches its final value, so the 100 us ramp sets the figure.
+The figures are from the startup testbench in the whole channel, with vouris_gm2 extracted. The planted fault (XSU's gate on vss) leaves the core off at tt.
