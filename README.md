@@ -29,7 +29,7 @@ The cell inverts, as every second-generation current memory does: a cell fed +4 
 
 Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak ## Results
 
-The table lists every row of the specification and the project's own rows. The figures come from `signoff sim` runs of every testbench at the three corners on 2026-12-23 (one run of all testbenches, one of the 30 offset samples), at trim code 4, with vouris_gm2 extracted from its layout and the other blocks as schematics. "Pending" marks a row that stands in signoff/pending with its reason.
+The table lists every row of the specification and the project's own rows. The figures are those of the `signoff run` in the clean-clone CI run of 2026-12-23 (the same figures as the `signoff sim` runs of every testbench made before it, except start-up, whose testbench moved to reltol 1e-4 in between), at trim code 4, with vouris_gm2 extracted from its layout and the other blocks as schematics. Signoff's own table labels every row "on the schematic", because the configuration is of kind models and four of its five blocks are schematics; its netlists folder shows that vouris_gm2 is simulated from its extraction. "Pending" marks a row that stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The table lists every row of the specification and the project's own rows. The f
 | model_agreement | at most 3 dB | | | | pending, model not built |
 | cmfb1_phase_margin, codes 0 and 7, track and hold | at least 45 deg | 99.3 | 99.7 | 103.7 | met |
 | cmfb2_phase_margin, codes 0 and 7, track | at least 45 deg | 92.6 | 95.6 | 91.3 | met |
-| startup, worse of 100 us and 10 ms ramps | at most 1000 us | 31.6 us | 55.4 us | 0.9 us | met |
+| startup, worse of 100 us and 10 ms ramps | at most 1000 us | 32.1 us | 55.9 us | 1.3 us | met |
 | held_gain (own), +4 and -4 nA, worst of 30 samples | at most 2 % | 1.51 % | | | met |
 | loaded_phase_margin (own), predecessor holding 0, +4, -4 nA | at least 45 deg | 58.8 | 52.9 | 63.3 | met |
 | overload_recovery (own), periods after 40 nA | at most 2 | 1 | 7 | 0 | pending (slow_cold) |
@@ -60,7 +60,7 @@ Other figures of the same runs:
 - The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 37 degrees at tt, 25 at slow_cold and 47 at fast_hot. It is printed and gates nothing.
 - At tt: droop 15.8 pA over the hold, next cell's overshoot 5.7 %, closed-loop overshoot 0.9 %, summing-node capacitance 512 fF, crossover 17.7 kHz idle and 51.7 kHz at 4 nA. The quiescent current at code 7 is 132 nA at slow_cold and 252 nA at fast_hot (1.8 V, 70 C).
 - The slow_cold misses of function and overload_recovery come from a systematic held offset of 21 pA at zero input at that corner, which the extracted cell's unbalanced couplings between the CMFB2 control and the two plates cause (0.1 pA at tt). The schematic reads 1.4 % for function at slow_cold.
-- The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.69 to 1.35 %, loaded margin 54.7 to 62.8 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
+- The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv, extracted vouris_gm2) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.69 to 1.35 %, loaded margin 54.7 to 62.8 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
 - vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and both planted faults (start-up gate on vss, a hold-capacitor via left out) are caught.
 
 The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance.
@@ -86,7 +86,7 @@ Longer runs are make targets whose results are committed:
 - `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges (ff at 70 C and 1.4 V with passives low, ss at 0 C and 1.4 V with passives low, ff at 70 C and 1.8 V with passives high) and writes doc/results/crossings.csv.
 - `make offset-budget` writes the held-offset budget by device group (doc/offset_budget.md).
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. CI_TIME_LINE
+CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores shared with another simulation job) took 17 min 43 s of wall time and 78 min of CPU, passed 123 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris, and exited 0. `make test` alone took 1061 s.
 
 ## Layout of the project
 

@@ -25,7 +25,7 @@ Every output drives gates only, except vcm, which also sees the switched input p
 
 ## Results
 
-The table below was made by the block's first version, with the ten-pfet cascode stack, W=1 L=8 trim units, eight resistor segments, two standard vcm diodes and the first start-up. All of these have changed since, and the table has not been remade; the vcm levels above and the start-up times below are from the present block.
+The table below was made by the block's first version, with the ten-pfet cascode stack, W=1 L=8 trim units, eight resistor segments, two standard vcm diodes and the first start-up. All of these have changed since, and the table has not been remade. The vcm levels above and the start-up times below are from the present block.
 
 Operating points from a scratch characterisation deck (plain ngspice, corners built as signoff builds them). The test devices have their drains at 0.8 V from their source rail. The cascode check uses a W=1 L=4 x5 source at vbp with a W=2 L=1 cascode carrying one unit current. A single W=5 L=4 source gives the same Vsd to within 1 mV.
 
@@ -47,8 +47,8 @@ benches/startup.spice reads the reference current as the voltage across the core
 
 | Corner | start_us (present block, 2026-12-23) |
 |---|---|
-| tt | 31.6 |
-| slow_cold | 55.4 |
-| fast_hot | 0.9 |
+| tt | 32.1 |
+| slow_cold | 55.9 |
+| fast_hot | 1.3 |
 
-The figures are from the startup testbench in the whole channel, with vouris_gm2 extracted. The planted fault (XSU's gate on vss) leaves the core off at tt.
+The figures are from the startup testbench in the whole channel, with vouris_gm2 extracted, in the clean-clone CI run of 2026-12-23. The planted fault (XSU's gate on vss) leaves the core off at tt.
