@@ -66,11 +66,11 @@ XMS_n11 f_n vfold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.
 XMS_n12 f_n vfold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC_p g_p vcp f_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low threshold, so the long folding sources keep 0.45 V at slow_cold and stay saturated
 XMC_n g_n vcp f_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK_p1 g_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units, a fixed 5 nA of the 12 nA sink, so less rests on the CMFB1 sinks
+XMK_p1 g_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units, a fixed 5.4 nA of the 12.5 nA output branch at tt, so the CMFB1 sinks stay near their balance
 XMK_p2 g_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK_n1 g_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMK_n2 g_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ_p1 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CMFB1 share, 7 nA in eight diode units; L=4, because at L=1 their output resistance set gm1's gain and so the held gain
+XMQ_p1 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CMFB1 share, 7 nA in eight diode units; L=4 halves the threshold spread of L=1, which was a fifth of the held offset
 XMQ_p2 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMQ_p3 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMQ_p4 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58

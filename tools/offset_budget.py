@@ -100,6 +100,8 @@ def devices(subcircuits, cell, path, block=None, scope=None):
         elif model.startswith("sky130_fd_pr__") and "fet" in model:
             found.append({"path": here, "name": name, "block": block or cell, "model": model, "nets": tuple(nets),
                           "w": resolve(params["w"], scope), "l": resolve(params["l"], scope)})
+        elif not model.startswith("sky130_fd_pr__"):
+            raise BudgetError(f"{here}: no netlist for {model}")
     return found
 
 
@@ -196,15 +198,23 @@ def control(shifts):
     return "\n".join(lines) + "\n"
 
 
+def schematics(config):
+    """Every cell's schematic, drawn cells included, because the budget runs on the schematic."""
+    pattern = config["library"]["schematic"]
+    paths = [ROOT / pattern.format(cell=cell) for cell in config["library"].get("cells", [])]
+    for cell in config.get("cell", []):
+        paths.append(ROOT / cell.get("schematic", pattern.format(cell=cell["name"])))
+    return paths
+
+
 def header(config, corner):
-    spice = config.get("spice", {})
     lines = [f".lib \"{kit_folder() / 'sky130.lib.spice'}\" {corner['process']}",
-             f".option {spice.get('options', '')}",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
-    pattern = config["library"]["schematic"]
-    for cell in config["library"]["cells"]:
-        lines.append(f".include {ROOT / pattern.format(cell=cell)}")
+    options = config.get("spice", {}).get("options")
+    if options:
+        lines.append(f".option {options}")
+    lines += [f".include {path}" for path in schematics(config)]
     return lines
 
 
@@ -261,8 +271,7 @@ def main():
     if not corner:
         raise BudgetError(f"no corner {args.corner} in {config['include']}")
 
-    cells = [ROOT / config["library"]["schematic"].format(cell=cell) for cell in config["library"]["cells"]]
-    subcircuits = read_subcircuits(cells + [TOP])
+    subcircuits = read_subcircuits(schematics(config) + [TOP])
     shifts = []
     for where, instance in INSTANCES.items():
         for units in unit_sets(devices(subcircuits, "vouris", "." + instance)):

@@ -1,0 +1,11 @@
+# The CMFB1 sinks ran out of range in one sample
+
+With the local fold mirror in place, the offset testbench at tt (30 samples, circuit of 498f2dc) held 289 pA with no input in sample 27 and read a held gain error of 3.13 % and a coupling of 479 pA/mV. In the device the plates and g sat at 1.27 to 1.38 V, next to the folding nodes, and the class-AB stage ran at many times its quiescent current.
+
+The two feed units of the local diode had thresholds 4.0 mV and 4.5 mV low, and that sample's bias ran the tail at 126 nA. A folding unit carried 1.22 times a tail unit against 1.05 without mismatch, so each output branch carried 25.6 nA. The sinks under g can take at most about 25 nA (two fixed units and CMFB1's sinks with the whole CMFB1 tail on its diode), and CMFB1's tails come from vbp, so their range did not scale with the fold. g then rose until the cascodes left saturation.
+
+Not fixed. The output branch current must stay between the fixed sinks and the fixed sinks plus CMFB1's range, a window of about 13 % of the fold either way at tt, while the fold's ratio to the tail has a sigma of about 5 % from the two feed units. The window is narrower still at the extreme corners, because the feed units' drain-induced barrier lowering raises the fold from 1.01 times the tail at slow_cold to 1.09 times at fast_hot. A wider CMFB1 range raises that loop's gain with it, and the attempts so far failed on its margin:
+
+- CMFB1 tails on the local diode (5 nA each) with four L=10 sinks a side: negative margin.
+- Twelve sinks a side and one fixed unit, at L=10 or at L=4 with cascoded feed units: below 45 degrees at one corner or more.
+- Eight L=10 sinks and two fixed units kept 75 degrees but left the window as it was, and sample 27 then held 1384 pA.
