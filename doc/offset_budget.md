@@ -1,6 +1,6 @@
 # Held offset budget
 
-The held offset of Vouris comes from gm1. In track, each cell's loop holds its summing nodes at gm1's input-referred offset and sets the class-AB gates to whatever current that takes, so the rest of the cell's mismatch is nulled, as High-Precision, Class-AB Current-Mode Subthreshold CMOS Sample and Hold Circuit (Sawigun and Serdijn) notes for the static offset in Section III-D. In hold the device's summing nodes meet the next cell's, which that cell's loop holds at its own gm1 offset, while the device's plates stay frozen. The held current then moves by the coupling, gm2 CH/(CH+Cx), times the difference of the two offsets (Vouris architecture, Budgets, "Hold coupling and offset"; design review R9):
+The held offset of Vouris comes from gm1. In track, each cell's loop holds its summing nodes at gm1's input-referred offset and sets the class-AB gates to whatever current that takes, so the rest of the cell's mismatch is nulled, as High-Precision, Class-AB Current-Mode Subthreshold CMOS Sample and Hold Circuit (Sawigun and Serdijn) notes for the static offset in Section III-D. In hold the device's summing nodes meet the next cell's, which that cell's loop holds at its own gm1 offset, while the device's plates stay frozen. The held current then moves by the coupling, gm2 CH/(CH+Cx), times the difference of the two offsets (Vouris architecture, Budgets, "Hold coupling and offset"; Design review of the Vouris plan, R3 and R9):
 
     offset ≈ coupling × (Vos1,next − Vos1,device)
 
@@ -94,7 +94,32 @@ The loaded margins are from benches/measure.py's loaded figures. The CMFB margin
 
 ## Budget after the rework
 
-AFTER_BUDGET
+Run of 2026-12-23 on the circuit of 498f2dc with the reworked gm1 (`python3 tools/offset_budget.py -j 2 --samples` with that circuit's 30 samples), schematic. Nominal held current 0.00 pA, coupling 31.5 pA/mV.
+
+| Group | Sigma held (pA) | Input-referred (mV) | Share of variance |
+|---|---|---|---|
+| gm1 input pair and tail | 25.8 | 0.82 | 64 % |
+| gm1 folding sources | 14.3 | 0.45 | 20 % |
+| gm1 cascodes and output sinks | 12.9 | 0.41 | 16 % |
+| switches | 2.2 | 0.07 | 0 % |
+| CMFB2 | 0.9 | 0.03 | 0 % |
+| gm2 class-AB stage | 0.5 | 0.01 | 0 % |
+| CMFB1 | 0.0 | 0.00 | 0 % |
+| bias | 0.0 | 0.00 | 0 % |
+| root-sum-square | 32.3 | 1.02 | |
+
+| Devices | Units | Size (um) | Sigma Vt (mV) | Sensitivity, all units (pA/mV) | Sigma held, per cell (pA) |
+|---|---|---|---|---|---|
+| input pair XMI_p, XMI_n (nfet_01v8) | 1 a side | 16/4 | 0.41 | 30.6 | 12.7 |
+| folding sources XMS_p, XMS_n (pfet_01v8) | 12 a side | 2/20 | 0.93 | 26.3 | 7.0 |
+| CMFB1 sinks XMQ_p, XMQ_n (nfet_01v8) | 8 a side | 0.5/4 | 3.57 | 4.4 | 5.6 |
+| fixed sinks XMK_p, XMK_n (nfet_01v8) | 2 a side | 1/10 | 1.29 | 3.1 | 2.9 |
+| S2 nfets (nfet_01v8) | 1 a side | 0.42/0.15 | 55.5 | 0.03 | 1.6 |
+| cascodes XMC_p, XMC_n (pfet_01v8_lvt) | 1 a side | 2/1 | 7.70 | 0.11 | 0.9 |
+
+The local diode, its feed units and the start-up diodes are common to both sides and give less than 0.001 pA. The folding sources' share fell from 41.6 pA to 14.3 pA and the sinks' from 24.4 pA to 12.9 pA, and the total from 54.7 pA to 32.3 pA. Over the 29 samples of this circuit whose gm1 ran normally, the rms coupling was 33.1 pA/mV, so the budget predicts 34.0 pA rms against the 33.1 pA measured, and 1.02 mV against 1.00 mV between the summing nodes.
+
+At 32 pA sigma the worst of 30 samples lands near 70 pA, so the aim of 50 pA is not reached. The input pair is now almost two thirds of the variance.
 
 ## Held gain
 
@@ -131,3 +156,5 @@ In sample 26 before the rework the device's own tail ran 1.28 times its folding 
 - The input pair is now the largest term. Doubling its area (W=16 L=8) cut the loaded margin at 4 nA to 49.2 degrees at slow_cold and raised the next cell's overshoot at tt to 5.3 %, so we left it at 64 um².
 - The output branch current of gm1 must stay between the fixed sinks and the fixed sinks plus CMFB1's range, about 13 % of the fold either way at tt, and the fold's ratio to the tail still has a sigma of about 5 % and drifts by 8 % from slow_cold to fast_hot. A wider CMFB1 range raises that loop's gain with it, and the variants tried so far lost CMFB1's margin. This is the open item behind sample 27.
 - The coupling scales every term of the budget and is set by gm2 and CH.
+
+On the committed circuit, with the current bound and the extracted vouris_gm2 that came after 498f2dc, the clean-clone CI run of 2026-12-23 read 90.1 pA worst of 30 samples (sample 19) and 1.51 % worst held gain, with no sample latched. The budget has not been rerun on that circuit.
