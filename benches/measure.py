@@ -89,15 +89,23 @@ def samples(columns, skip):
 
 # FUNCTION
 
+def held_sample(columns, entry):
+    """Input sampled by a track, the held value at the start and the end of the hold after it, and the
+    larger error of the two in parts of full scale."""
+    time = columns["time"]
+    sampled = value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD)
+    start = value_at(time, columns["held"], entry["track_end"] + START_DELAY)
+    end = value_at(time, columns["held"], entry["hold_end"] - END_MARGIN)
+    # The cell inverts: the held cell sinks what it was fed.
+    return sampled, start, end, max(abs(start + sampled), abs(end + sampled)) / FULL_SCALE
+
+
 def function_figures(columns, skip):
     time = columns["time"]
     errors, droops, overshoots, rows = [], [], [], []
     for entry in samples(columns, skip):
-        sampled = value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD)
-        start = value_at(time, columns["held"], entry["track_end"] + START_DELAY)
-        end = value_at(time, columns["held"], entry["hold_end"] - END_MARGIN)
-        # The cell inverts: the held cell sinks what it was fed.
-        errors.append(max(abs(start + sampled), abs(end + sampled)) / FULL_SCALE * 100)
+        sampled, start, end, error = held_sample(columns, entry)
+        errors.append(error * 100)
         droops.append(abs(end - start))
         if abs(abs(sampled) - FULL_SCALE) < 0.05 * FULL_SCALE:
             overshoots.append(step_overshoot(time, columns["loadx"], entry["track_end"], entry["hold_end"]))
@@ -258,6 +266,12 @@ def read_complex(path):
     return frequency, vectors
 
 
+def wrapped(degrees):
+    """An angle in degrees brought into (-360, 0]."""
+    remainder = math.fmod(degrees, 360)
+    return remainder - 360 if remainder > 0 else remainder
+
+
 def phase_margin(frequency, loop, unstable_pole=False):
     """Phase margin in degrees at the first unity crossing of a loop gain that is positive at low frequency.
 
@@ -274,7 +288,7 @@ def phase_margin(frequency, loop, unstable_pole=False):
     if unstable_pole:
         # Between the pole and the crossing the loop acts as an integrator, near -90 degrees.
         middle = int(np.argmin(np.abs(np.log(frequency / (0.1 * frequency[below[0]])))))
-        if not -180 < math.fmod(phase[middle], 360) - 360 * (math.fmod(phase[middle], 360) > 0) < 0:
+        if not -180 < wrapped(phase[middle]) < 0:
             raise MeasureError(f"the loop gain is at {phase[middle]:.1f} degrees a decade below its crossing, "
                                "not negative feedback")
     elif not -180 < phase[0] <= 45:
@@ -286,7 +300,7 @@ def phase_margin(frequency, loop, unstable_pole=False):
     weight = math.log(magnitude[lower]) / (math.log(magnitude[lower]) - math.log(magnitude[upper]))
     crossing = phase[lower] + weight * (phase[upper] - phase[lower])
     if unstable_pole:
-        crossing = math.fmod(crossing, 360) - 360 * (math.fmod(crossing, 360) > 0)
+        crossing = wrapped(crossing)
     return 180 + crossing, math.exp(math.log(frequency[lower]) + weight * math.log(frequency[upper] / frequency[lower]))
 
 
@@ -336,15 +350,6 @@ def loaded_figures(folder):
 
 # RECOVERY
 
-def sample_error(columns, entry):
-    """Larger error of the held value at the start and the end of a hold, in parts of full scale."""
-    time = columns["time"]
-    sampled = value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD)
-    start = value_at(time, columns["held"], entry["track_end"] + START_DELAY)
-    end = value_at(time, columns["held"], entry["hold_end"] - END_MARGIN)
-    return sampled, max(abs(start + sampled), abs(end + sampled)) / FULL_SCALE
-
-
 def overload_figures(columns, skip):
     """Periods after the overload track until every later held value lies within tolerance.
 
@@ -353,10 +358,10 @@ def overload_figures(columns, skip):
     entries = samples(columns, skip)
     if len(entries) < 3:
         raise MeasureError("an overload record needs the overload and at least two samples after it")
-    overload, _ = sample_error(columns, entries[0])
+    overload = held_sample(columns, entries[0])[0]
     if abs(abs(overload) - OVERLOAD) > 0.05 * OVERLOAD:
         raise MeasureError(f"the first sample holds {overload * 1e9:+.2f} nA, not the {OVERLOAD * 1e9:.0f} nA overload")
-    misses = [sample_error(columns, entry)[1] > RECOVERY_TOLERANCE for entry in entries[1:]]
+    misses = [held_sample(columns, entry)[3] > RECOVERY_TOLERANCE for entry in entries[1:]]
     last = max((index for index, miss in enumerate(misses) if miss), default=-1)
     return {"recovery_periods": last + 1}
 

@@ -26,7 +26,7 @@ def run(cores):
     return result.returncode, result.stdout + result.stderr
 
 
-def figures(output, bench, corner):
+def summary_figures(output, bench, corner):
     """The figures that signoff sim printed for one bench at one corner, or None if it printed none."""
     line = next((line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")), None)
     if line is None:
@@ -40,7 +40,7 @@ def main(table, cores):
     rows, failed = [], False
     for block, bench in BENCHES.items():
         for corner in CORNERS:
-            values = figures(output, bench, corner)
+            values = summary_figures(output, bench, corner)
             if not values:
                 rows.append([corner, block, bench, "", "", "no figure printed"])
                 failed = True

@@ -5,9 +5,10 @@ import concurrent.futures
 import csv
 import datetime
 import os
-import re
 import subprocess
 import sys
+
+from crossings import summary_figures
 
 WORKERS = int(os.environ.get("SWEEP_WORKERS", "4"))
 
@@ -21,9 +22,7 @@ def run_code(config, corner, code):
          "--out", f"build/sweep_trim/{corner}/code_{code}"],
         capture_output=True, text=True,
     )
-    output = result.stdout + result.stderr
-    summary = next((line for line in output.splitlines() if line.startswith(f"trim {corner}")), "")
-    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", summary))
+    values = summary_figures(result.stdout + result.stderr, "trim", corner) or {}
     missing = [name for name in FIGURES if name not in values]
     status = "ok" if result.returncode == 0 and not missing else f"failed (exit {result.returncode}, missing {', '.join(missing) or 'none'})"
     return [values.get(name, "") for name in FIGURES], status
