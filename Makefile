@@ -6,7 +6,7 @@ CORNER ?= tt
 SETUP_STAMP := build/setup.stamp
 SIM_RUN = build/sim/spec/function/tt_code_$(CODE).0
 
-.PHONY: all setup check-tools layout sim test sweep-trim crossings offset-budget sizing schedule clean
+.PHONY: all setup check-tools layout sim test sweep-trim crossings headroom offset-budget sizing schedule clean
 
 all: test
 
@@ -55,6 +55,10 @@ offset-budget: setup check-tools
 # Shortest testbench of each block at the crossing corners; too long for CI.
 crossings: setup check-tools layout
 	$(PYTHON) tools/crossings.py doc/results/crossings.csv
+
+# Headroom of every signal-path device at slow_cold and at fast_hot_low, from the whole channel.
+headroom: setup check-tools layout
+	$(PYTHON) tools/headroom.py
 
 # GENERATED FILES
 sizing: setup

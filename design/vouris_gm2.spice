@@ -15,8 +15,8 @@ XMF3_n1 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=
 XMF3_n2 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMF3_n3 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMF3_n4 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMFF_p a_p d_p l_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; narrow, keeps d 0.15 V above a yet fast
-XMFF_n a_n d_n l_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFF_p a_p d_p l_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; short, because its gate loads d, the follower loop's slow node; L=4 cost 3 degrees of loaded margin at slow_cold
+XMFF_n a_n d_n l_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CURRENT BOUND
 * Each feedback device sinks the follower current and both output devices of its side through a

@@ -14,8 +14,8 @@ DEVICES = {
     "MPF_n": ("pfet", 1.0, 4, 1, "d_n", "vbf", "vdd"),
     "MF3_p": ("nfet", 0.5, 2, 4, "d_p", "xg_p", "a_p"),
     "MF3_n": ("nfet", 0.5, 2, 4, "d_n", "xg_n", "a_n"),
-    "MFF_p": ("nfet", 0.42, 4, 1, "a_p", "d_p", "l_p"),
-    "MFF_n": ("nfet", 0.42, 4, 1, "a_n", "d_n", "l_n"),
+    "MFF_p": ("nfet", 0.42, 2, 1, "a_p", "d_p", "l_p"),
+    "MFF_n": ("nfet", 0.42, 2, 1, "a_n", "d_n", "l_n"),
     "ML_p": ("nfet", 4.0, 4, 1, "l_p", "vbn", "vss"),
     "ML_n": ("nfet", 4.0, 4, 1, "l_n", "vbn", "vss"),
     "MOA_p": ("nfet", 0.5, 2, 1, "sum_p", "xg_n", "a_p"),
@@ -310,7 +310,7 @@ def draw_unit(drawing, x_left, y_near, toward_bus, families, flipped, size, rail
     y_mid = (y_near + y_far) / 2
 
     # Gates
-    # Past its endcap a gate narrows to the width of its contact, so the 4 um gate of XMFF adds
+    # Past its endcap a gate narrows to the width of its contact, so the long gate of XMFF adds
     # little to d.
     x_gate = x_left + SD
     x_contacts = [x_gate - CONTACT_GAP]
