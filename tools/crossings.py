@@ -28,10 +28,12 @@ def run(cores):
 
 def summary_figures(output, bench, corner):
     """The figures that signoff sim printed for one bench at one corner, or None if it printed none."""
-    line = next((line for line in output.splitlines() if line.startswith(f"{bench} {corner}:")), None)
-    if line is None:
+    # signoff sim names a run made with --at after its corner, as in "trim slow_cold code=6.0:"
+    pattern = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}( [^:]*)?: (.*)$")
+    match = next((pattern.match(line) for line in output.splitlines() if pattern.match(line)), None)
+    if match is None:
         return None
-    return dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
+    return dict(re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(2)))
 
 
 def main(table, cores):
