@@ -1,4 +1,4 @@
-Vouris trim: settling of 4 nA steps and the sampling-loop gain, at the untrimmed code
+Vouris trim: settling of 4 nA steps and the sampling-loop gain at one trim code
 .include design/vouris.spice
 .param code=4 delta=0 ihold=0
 .include benches/fixture.spice
