@@ -97,13 +97,9 @@ One corner took about 3.6 minutes of wall time on one core, with the three corne
 
 ## Planted fault
 
-tests/faults/layout_bound_narrow.patch draws the current bounds ML_p and ML_n of vouris_gm2 1 um wide instead of 4 um, and the fault entry rebuilds the layout. On a patched copy (`signoff sim ... model --out /tmp/runs/model/f1_C`, 2026-12-23) the fitted bound fell to 4.7, 3.6 and 6.5 nA, and the rows moved as below.
+tests/faults/layout_bound_narrow.patch draws the current bounds ML_p and ML_n of vouris_gm2 1 um wide instead of 4 um, and the fault entry rebuilds the layout. The class-AB stage then clips near 4 nA. On a patched copy (`signoff sim signoff/vouris.toml model --corner tt,slow_cold -j 2 --out /tmp/runs/fault_model`, 2026-12-23):
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| dr_db (model) | 43.1 | 39.5 | 43.3 |
-| thd_gap_db | 14.9 | 4.5 | 4.0 |
-| THD at 4 nA, model (dB) | -45.1 | -14.6 | -47.4 |
-| THD at 4 nA, transistor (dB) | -30.2 | -19.1 | -43.4 |
+- At tt the trim reading fell to -1.4 %, the procedure chose code 0, and dr_db read 36.2 dB (model) with thd_gap_db 8.7 dB (model -22.8 dB against transistor -31.5 dB at 4 nA).
+- At slow_cold the trim procedure refused the part, because the held value after its 4 nA preset was -3.547 nA, more than 10 % of full scale from the inverted input, and the testbench failed with that message.
 
-The entry names spec:dynamic_range, which fails at every corner. The gap at tt shows a weakness of the model as well: its smooth bound does not clip as sharply as the transistors do.
+The entry names spec:dynamic_range, which fails at both. The gap at tt shows a weakness of the model as well: its smooth bound does not clip as sharply as the transistors do.
