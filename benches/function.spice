@@ -19,11 +19,13 @@ xdut vdd 0 clk in_p in_n out_p out_n trim2 trim1 trim0 vouris
 .option method=gear
 .control
 set num_threads=1
-save v(clk) i(vm_p) i(vm_n) @iin_p[current] @iin_n[current] v(xload.x_p) v(xload.x_n)
+save v(clk) i(vm_p) i(vm_n) @iin_p[current] @iin_n[current] v(xload.x_p) v(xload.x_n) i(vt_p) i(vt_n)
 tran 0.2u 855u uic
 let held = i(vm_p)-i(vm_n)
 let input = @iin_p[current]+@iin_n[current]
 let loadx = v(xload.x_p)-v(xload.x_n)
+let nextheld = i(vt_p)-i(vt_n)
 wrdata function.dat v(clk) held input loadx
+wrdata next.dat v(clk) held nextheld
 .endc
 .end

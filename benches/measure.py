@@ -119,6 +119,25 @@ def function_figures(columns, skip):
     }, rows
 
 
+def next_cell_figures(columns, skip):
+    """The next cell's held value, read in the device's following track while the next cell holds,
+    against the device's held value at the end of the hold in which the next cell sampled it."""
+    time = columns["time"]
+    starts = {start: end for start, end, _ in track_windows(time, columns["clk"])}
+    errors = []
+    for entry in samples(columns, skip):
+        if entry["hold_end"] not in starts:
+            continue
+        device = value_at(time, columns["held"], entry["hold_end"] - END_MARGIN)
+        start = value_at(time, columns["next"], entry["hold_end"] + START_DELAY)
+        end = value_at(time, columns["next"], starts[entry["hold_end"]] - END_MARGIN)
+        # The next cell inverts too: it sinks what the device delivered.
+        errors.append(max(abs(start + device), abs(end + device)) / FULL_SCALE * 100)
+    if not errors:
+        raise MeasureError("no complete hold of the next cell after a device sample")
+    return {"next_error_pct": worst(errors)}
+
+
 def step_overshoot(time, values, start, end):
     """Overshoot of a step between two instants, in percent of the step."""
     inside = (time >= start) & (time <= end - END_MARGIN)
@@ -428,12 +447,15 @@ def main(argv=None):
     parser.add_argument("bench", choices=["function", "thd", "trim", "cmfb", "loaded", "overload", "powerup"])
     parser.add_argument("data", help="wrdata file written by the deck (for trim and cmfb, its folder)")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks to leave out")
+    parser.add_argument("--next", help="function only: wrdata file of the device's and the next cell's held values")
     args = parser.parse_args(argv)
     try:
         if args.bench == "function":
             figures, rows = function_figures(read_wrdata(args.data, ["clk", "held", "input", "loadx"]), args.skip)
             for sampled, start, end in rows:
                 print(f"sample: input {sampled * 1e9:+.4f} nA, held {start * 1e9:+.4f} nA at start, {end * 1e9:+.4f} nA at end")
+            if args.next:
+                figures.update(next_cell_figures(read_wrdata(args.next, ["clk", "held", "next"]), args.skip))
         elif args.bench == "thd":
             figures = thd_figures(read_wrdata(args.data, ["clk", "held", "phase"]), args.skip)
         elif args.bench == "trim":

@@ -289,6 +289,7 @@ simulation.
        of its own generator, so the next cell can lose its input for the difference of the two
        delays while it still tracks (about 1.7 % at 200 ns).
      - Minor
-     - Not fixed: it needs a change of the phase timing, which is left for the integrator that
-       chains the cells. The next cell's held values are not read by any testbench yet.
-     - Not covered.
+     - No change of the phase timing. The two generators' first events lie within a few tens of
+       nanoseconds of each other (phase gaps of 13 to 65 ns), and the next cell's held value
+       stays within 1.04 % of the device's at slow_cold, 0.33 % at tt and 0.32 % at fast_hot.
+     - function.next_error_pct (own row next_cell_function, at most 2 % of 4 nA, every corner).

@@ -16,6 +16,7 @@ from measure import MeasureError  # noqa: E402
 VDD = 1.6
 NA = 1e-9
 FUNCTION = ["clk", "held", "input", "loadx"]
+NEXT = ["clk", "held", "next"]
 SETTLE = ["clk", "held", "input"]
 PLATES = ["clk", "plates", "input"]
 CSUM_FREQUENCY = np.linspace(200e3, 1e6, 5)  # ac lin 5 200k 1meg
@@ -466,6 +467,39 @@ def test_cmfb_missing_file(tmp_path, capsys):
     output = capsys.readouterr()
     assert " = " not in output.out
     assert output.err.startswith("measure: ")
+
+
+# NEXT CELL
+
+@pytest.mark.parametrize("name", ["next_a.dat", "next_b.dat"])
+def test_next_cell_worst_in_either_order(name):
+    # Next-cell gain errors of 0.5 % and 1.25 % at +4 and -4 nA, in both orders, and 1 % at +2 nA
+    # (0.5 % of full scale). The record's end cuts the last sample's next hold, so it never counts.
+    assert measure.next_cell_figures(record(name, NEXT), 3) == pytest.approx({"next_error_pct": 1.25}, rel=1e-6)
+
+
+def test_next_cell_sign():
+    # A next cell that held the device's value with its sign is 200 % off at 4 nA.
+    figures = measure.next_cell_figures(record("next_non_inverting.dat", NEXT), 3)
+    assert figures["next_error_pct"] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_next_cell_without_a_complete_hold():
+    with pytest.raises(MeasureError, match="no complete hold"):
+        measure.next_cell_figures(record("next_one_sample.dat", NEXT), 3)
+
+
+def test_main_function_with_next(capsys):
+    argv = ["function", case("function_main.dat"), "--skip", "3", "--next", case("next_a.dat")]
+    assert measure.main(argv) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["next_error_pct"] == pytest.approx(1.25, rel=1e-6)
+
+
+def test_main_function_next_missing(tmp_path, capsys):
+    argv = ["function", case("function_main.dat"), "--skip", "3", "--next", str(tmp_path / "next.dat")]
+    assert measure.main(argv) == 1
+    assert "no such file" in capsys.readouterr().err
 
 
 # COMMAND LINE

@@ -599,6 +599,35 @@ def write_powerup():
                  powerup_record(count=10), names)
 
 
+def next_record(levels, next_gains, startup=3, inverting=True):
+    """Device held values in the holds and the next cell's in the device's following tracks.
+
+    The device holds the inverted level exactly, and the next cell holds the inverse of that with
+    its own gain error, so its error against the device is the gain error times the level."""
+    levels = [0.0] * startup + list(levels)
+    next_gains = [0.0] * startup + list(next_gains)
+    clock, windows, stop = clocked([50_000] * len(levels))
+    held, following_held = [(0, 0.0)], [(0, 0.0)]
+    for (_, end, following), level, gain in zip(windows, levels, next_gains):
+        device = -level
+        held += [(end, 0.0), (end + EDGE, device), (following, device), (following + EDGE, 0.0)]
+        value = (-device if inverting else device) * (1 + gain)
+        next_end = following + 50_000
+        following_held += [(following, 0.0), (following + EDGE, value), (next_end, value), (next_end + EDGE, 0.0)]
+    return sample(stop, {"clk": clock, "held": held, "next": following_held})
+
+
+def write_next():
+    names = ["clk", "held", "next"]
+    for suffix, gains in (("a", [0.0, 0.005, 0.0125, 0.01, 0.02]), ("b", [0.0, 0.0125, 0.005, 0.01, 0.02])):
+        write_wrdata(f"next_{suffix}.dat", f"next-cell record, next cell's gain errors {gains} at the bench levels",
+                     next_record(BENCH_LEVELS, gains), names)
+    write_wrdata("next_non_inverting.dat", "next-cell record, next cell holding the device's value with its sign",
+                 next_record(BENCH_LEVELS, [0.0] * 5, inverting=False), names)
+    write_wrdata("next_one_sample.dat", "next-cell record, one sample after the start-up, whose next hold the record cuts",
+                 next_record([4 * NA], [0.01]), names)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code3-plates", metavar="PLATES_DAT",
@@ -615,6 +644,7 @@ def main(argv=None):
     write_loaded()
     write_overload()
     write_powerup()
+    write_next()
     if args.code3_plates:
         cut_trim_record(args.code3_plates, "plates_code3_tt.dat",
                         "trim testbench plates.dat at tt, code 3, of the recorded sweep's design and its schedule of "
