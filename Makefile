@@ -6,7 +6,7 @@ CORNER ?= tt
 SETUP_STAMP := build/setup.stamp
 SIM_RUN = build/sim/spec/function/tt_code_$(CODE).0
 
-.PHONY: all setup check-tools layout sim test sweep-trim crossings headroom offset-budget sizing schedule clean
+.PHONY: all setup check-tools layout sim test sweep-trim crossings headroom offset-budget sizing schedule datasheet-plots clean
 
 all: test
 
@@ -42,9 +42,9 @@ test: setup check-tools layout
 	$(SIGNOFF) run $(CONFIG)
 
 # RECORDED SWEEPS
-# Settling and loop margins at every trim code at one corner; too long for CI.
+# Trim reading, settling and loop margins at every trim code at one corner; too long for CI.
 sweep-trim: setup check-tools
-	$(PYTHON) tools/sweep_trim.py $(CONFIG) $(CORNER) doc/results/sweep_trim_$(CORNER).csv
+	$(PYTHON) tools/sweep_trim.py $(CORNER) doc/results/sweep_trim_$(CORNER).csv
 
 # Held offset by device group at tt, from threshold shifts of every device, beside the offset
 # testbench's own mismatch samples; about an hour on three cores.
@@ -59,6 +59,16 @@ crossings: setup check-tools layout
 # Headroom of every signal-path device at slow_cold and at fast_hot_low, from the whole channel.
 headroom: setup check-tools layout
 	$(PYTHON) tools/headroom.py
+
+# Curves of the datasheet from runs of their own in build/datasheet; about 7 minutes on two cores.
+# signoff sim exits 1 when a figure misses its row, which these runs allow; the plot script fails on a
+# run that left no figures.
+datasheet-plots: setup check-tools layout
+	rm -rf build/datasheet
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 2 --out build/datasheet/model || test $$? -eq 1
+	$(SIGNOFF) sim $(CONFIG) function --corner tt --out build/datasheet/function || test $$? -eq 1
+	$(SIGNOFF) sim tools/sweep_trim.toml trim_code --corner tt --at code=4 --out build/datasheet/trim || test $$? -eq 1
+	$(PYTHON) tools/plot_datasheet.py build/datasheet doc/plots
 
 # GENERATED FILES
 sizing: setup

@@ -27,35 +27,16 @@ The cell inverts, as every second-generation current memory does: a cell fed +4 
 | out_p, out_n | output | held differential current, drawn from the next cell's summing nodes in hold |
 | trim2, trim1, trim0 | input | static code of the class-AB bias, IB2 = (4 + code)/8 of nominal, code 4 untrimmed |
 
-Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak ## Results
+Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak of i_d.
 
-The table lists every row of the specification and the project's own rows. The figures are those of the `signoff run` in the clean-clone CI run of 2026-12-23 (the same figures as the `signoff sim` runs of every testbench made before it, except start-up, whose testbench moved to reltol 1e-4 in between), at trim code 4, with vouris_gm2 extracted from its layout and the other blocks as schematics. Signoff's own table labels every row "on the schematic", because the configuration is of kind models and four of its five blocks are schematics; its netlists folder shows that vouris_gm2 is simulated from its extraction. "Pending" marks a row that stands in signoff/pending with its reason.
+## Results
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical: held against sampled input, of 4 nA | at most 2 % | 0.97 % | | | met |
-| function | at most 2 % | 0.97 % | 2.65 % | 0.76 % | pending (slow_cold) |
-| thd, 4 nA, 1 kHz, extracted core | at most -34 dB | -39.2 dB | -34.9 dB | -43.5 dB | met |
-| settling, 4 nA step, slower of rising and falling, code 4 | at most 40 us | 35 us | 50 us | 25 us | pending (slow_cold, no trim) |
-| phase_margin_idle, code 4 | at least 45 deg | 79.5 | 81.1 | 78.3 | met |
-| phase_margin_held, code 4 | at least 45 deg | 65.1 | 61.3 | 68.2 | met |
-| offset, worst of 30 mismatch samples | at most 100 pA | 90.1 pA | | | met |
-| quiescent_current, code 7 | at most 200 nA | 177.9 nA | | | met |
-| dynamic_range (model) | at least 48 dB | | | | pending, model not built |
-| dynamic_range_stretch (model) | at least 54 dB | | | | stretch, model not built |
-| model_agreement | at most 3 dB | | | | pending, model not built |
-| cmfb1_phase_margin, codes 0 and 7, track and hold | at least 45 deg | 99.3 | 99.7 | 103.7 | met |
-| cmfb2_phase_margin, codes 0 and 7, track | at least 45 deg | 92.6 | 95.6 | 91.3 | met |
-| startup, worse of 100 us and 10 ms ramps | at most 1000 us | 32.1 us | 55.9 us | 1.3 us | met |
-| held_gain (own), +4 and -4 nA, worst of 30 samples | at most 2 % | 1.51 % | | | met |
-| loaded_phase_margin (own), predecessor holding 0, +4, -4 nA | at least 45 deg | 58.8 | 52.9 | 63.3 | met |
-| overload_recovery (own), periods after 40 nA | at most 2 | 1 | 7 | 0 | pending (slow_cold) |
-| powerup_with_signal (own), 4 nA sine from time zero | at most 2 % | 0.06 % | 0.00 % | 0.00 % | met |
-| phase_gap_min (own) | at least 10 ns | 23.8 ns | 43.1 ns | 13.3 ns | met |
-| phase_gap_max (own) | at most 200 ns | 35.6 ns | 65.0 ns | 19.5 ns | met |
-| gm2_common_mode (own, vouris_gm2 alone), 50 mV gate common-mode step at 4 nA | at most 2 % | 1.31 % | 1.32 % | 1.25 % | met |
+The table lists every row of the specification and the project's own rows, as the Vouris datasheet does under Figures. tools/datasheet.py writes both tables from the values.csv that signoff leaves, and the line above the table names the run. The figures are at trim code 4, except the quiescent current at code 7.
 
-Other figures of the same runs:
+<!-- figure table: begin, written by tools/datasheet.py -->
+<!-- figure table: end -->
+
+Other figures, from the clean-clone CI run of 2026-12-23 unless a run is named:
 
 - The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 37 degrees at tt, 25 at slow_cold and 47 at fast_hot. It is printed and gates nothing.
 - At tt: droop 15.8 pA over the hold, next cell's overshoot 5.7 %, closed-loop overshoot 0.9 %, summing-node capacitance 512 fF, crossover 17.7 kHz idle and 51.7 kHz at 4 nA. The quiescent current at code 7 is 132 nA at slow_cold and 252 nA at fast_hot (1.8 V, 70 C).
@@ -64,8 +45,6 @@ Other figures of the same runs:
 - vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and both planted faults (start-up gate on vss, a hold-capacitor via left out) are caught.
 
 The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance.
-
- cases.
 
 ## Use
 

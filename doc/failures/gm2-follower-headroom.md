@@ -13,4 +13,4 @@ We tried a thick-oxide XMFF (nfet_g5v0d10v5, W=0.42 um), whose threshold gives t
 | g5v0d10v5, L=1.5 | 3.5 | 200 | 178 | -34.0 | no settling in 50 us |
 | g5v0d10v5, L=1.5, XMRA and gm1 cascode gate unchanged | 10 | | | -33.9 | no settling in 50 us |
 
-The thick-oxide device alone cost the THD row its margin and stopped the falling step from settling at the untrimmed code. Its subthreshold slope is shallower, so the follower loop holds a less firmly at small currents. The change was not kept, and the headroom of the two devices stands in signoff/pending.
+A blank cell was not run. The thick-oxide device alone cost the THD row its margin and stopped the falling step from settling at the untrimmed code. Its subthreshold slope is shallower, so the follower loop holds a less firmly at small currents. The change was not kept, and the headroom of the two devices stands in signoff/pending.
