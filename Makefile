@@ -60,7 +60,7 @@ crossings: setup check-tools layout
 headroom: setup check-tools layout
 	$(PYTHON) tools/headroom.py
 
-# Curves of the datasheet from runs of their own in build/datasheet; about 7 minutes on two cores.
+# Curves of the datasheet from runs of their own in build/datasheet; about 9 minutes on two cores.
 # signoff sim exits 1 when a figure misses its row, which these runs allow; the plot script fails on a
 # run that left no figures.
 datasheet-plots: setup check-tools layout

@@ -31,16 +31,48 @@ Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak of i_d
 
 ## Results
 
-The table lists every row of the specification and the project's own rows, as the Vouris datasheet does under Figures. tools/datasheet.py writes both tables from the values.csv that signoff leaves, and the line above the table names the run. The figures are at trim code 4, except the quiescent current at code 7.
+The table lists every row of the specification and the project's own rows, as the Vouris datasheet does under Figures. tools/datasheet.py writes both tables from the values.csv that signoff leaves, and the line above the table names the run. The trim and model testbenches run at the code that the trim procedure picks at their corner, the quiescent current row at code 7, and the other testbenches at code 4.
 
 <!-- figure table: begin, written by tools/datasheet.py -->
+
+Figures from the clean-clone CI run of 2026-12-23 (`signoff run` on signoff/vouris_gm2.toml and signoff/vouris.toml, an earlier design, before XMFF at L=2 and the trim procedure), except the rows of the function, trim, overload and model testbenches, which come from `signoff sim signoff/vouris.toml BENCH --corner tt,slow_cold,fast_hot -j 2` on the present design, 2026-12-23 between 04:40 and 05:03 UTC.
+
+| Row | What it is | Limit | tt | slow_cold | fast_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.91 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.91 | 1.67 | 0.775 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.2 | -34.9 | -43.5 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| settling | Settling of a 4 nA step to 0.5% from the start of track, after trim | at most 40 us | 35 | 35 | 35 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| phase_margin_idle | Sampling-loop phase margin in track, 0 nA held current, trimmed code | at least 45 deg | 79.8 | 79.7 | 80.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| phase_margin_held | Sampling-loop phase margin in track, 4 nA held current, trimmed code | at least 45 deg | 67.4 | 65.5 | 69.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 90.1 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| quiescent_current | Quiescent supply current at 1.6 V, clock running, no input, highest trim code | at most 200 nA | 177.9 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 58.6 | 58.2 | 59.7 | model | met |
+| dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 58.6 | 58.2 | 59.7 | model | stretch, met |
+| model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 1.45 | 1.69 | 1.37 | model | met |
+| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 99.2 | 99.7 | 103.7 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| cmfb2_phase_margin | Class-AB stage CMFB loop phase margin, worst trim code | at least 45 deg | 92.6 | 95.6 | 91.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 32.1 | 55.9 | 1.32 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| phase_gap_min (own) | Shortest gap between consecutive switch events of the phase generator | at least 10 ns | 23.8 | 43.1 | 13.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| phase_gap_max (own) | Longest gap between consecutive switch events of the phase generator | at most 200 ns | 35.6 | 65 | 19.5 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 1.51 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met, listed in pending |
+| next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.334 | 1.04 | 0.322 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 58.8 | 52.9 | 63.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 1 | 2 | 0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0627 | 0.000571 | 0.00485 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.31 | 1.32 | 1.25 | transistors, vouris_gm2 extracted | met |
+
+signoff labels every row of vouris "schematic", because its configuration is of kind models. vouris_gm2 is simulated from the extraction all the same, as the netlists folder of the run shows, and the other blocks are schematics.
+
+A row with mismatch samples gives the worst of them, and a blank figure is a corner that the row does not name or that was not measured. "Pending" marks a row that stands in signoff/pending.
+
 <!-- figure table: end -->
 
 Other figures, from the clean-clone CI run of 2026-12-23 unless a run is named:
 
 - The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 37 degrees at tt, 25 at slow_cold and 47 at fast_hot. It is printed and gates nothing.
 - At tt: droop 15.8 pA over the hold, next cell's overshoot 5.7 %, closed-loop overshoot 0.9 %, summing-node capacitance 512 fF, crossover 17.7 kHz idle and 51.7 kHz at 4 nA. The quiescent current at code 7 is 132 nA at slow_cold and 252 nA at fast_hot (1.8 V, 70 C).
-- The slow_cold misses of function and overload_recovery come from a systematic held offset of 21 pA at zero input at that corner, which the extracted cell's unbalanced couplings between the CMFB2 control and the two plates cause (0.1 pA at tt). The schematic reads 1.4 % for function at slow_cold.
+- In the CI run, the slow_cold misses of function and overload_recovery came from a systematic held offset of 21 pA at zero input at that corner, which the extracted cell's unbalanced couplings between the CMFB2 control and the two plates caused (0.1 pA at tt). The schematic read 1.4 % for function at slow_cold. With XMFF at L=2 the present design reads 1.67 % and 2 periods there, as in the table.
 - The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv, extracted vouris_gm2) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.69 to 1.35 %, loaded margin 54.7 to 62.8 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
 - vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and both planted faults (start-up gate on vss, a hold-capacitor via left out) are caught.
 
@@ -60,10 +92,12 @@ make test            # layout, pytest, then signoff run on signoff/vouris_gm2.to
 
 Longer runs are make targets whose results are committed:
 
-- `make sweep-trim CORNER=tt` runs the trim testbench at every code and writes doc/results/sweep_trim_tt.csv.
+- `make sweep-trim CORNER=tt` runs the trim reading, settling and loop runs at every code through tools/sweep_trim.toml and writes doc/results/sweep_trim_tt.csv (likewise slow_cold and fast_hot).
 - `make sizing` remakes the gm/ID table and the hold sweep in sizing/.
 - `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges (ff at 70 C and 1.4 V with passives low, ss at 0 C and 1.4 V with passives low, ff at 70 C and 1.8 V with passives high) and writes doc/results/crossings.csv.
 - `make offset-budget` writes the held-offset budget by device group (doc/offset_budget.md).
+- `make headroom` writes the headroom of every signal-path device at slow_cold and at ff, 70 C and 1.4 V (doc/headroom.md, doc/results/headroom.csv).
+- `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots).
 
 CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores shared with another simulation job) took 17 min 43 s of wall time and 78 min of CPU, passed 123 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris, and exited 0. `make test` alone took 1061 s.
 

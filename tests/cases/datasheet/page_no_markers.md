@@ -1,0 +1,3 @@
+# Page
+
+No table here.
