@@ -97,9 +97,14 @@ One corner took about 3.6 minutes of wall time on one core, with the three corne
 
 ## Planted fault
 
-tests/faults/layout_bound_narrow.patch draws the current bounds ML_p and ML_n of vouris_gm2 1 um wide instead of 4 um, and the fault entry rebuilds the layout. The class-AB stage then clips near 4 nA. On a patched copy (`signoff sim signoff/vouris.toml model --corner tt,slow_cold -j 2 --out /tmp/runs/fault_model`, 2026-12-23):
+tests/faults/layout_bound_narrow.patch draws the current bounds ML_p and ML_n of vouris_gm2 1.25 um wide instead of 4 um, and the fault entry rebuilds the layout. The class-AB stage then clips at 5 to 9 nA. On a patched copy (`signoff sim signoff/vouris.toml model --corner tt,slow_cold,fast_hot -j 3`, 2026-12-23, run folder /tmp/runs/fault_w1.25) the trim procedure still picked codes 4, 7 and 2, and the rows moved as below.
 
-- At tt the trim reading fell to -1.4 %, the procedure chose code 0, and dr_db read 36.2 dB (model) with thd_gap_db 8.7 dB (model -22.8 dB against transistor -31.5 dB at 4 nA).
-- At slow_cold the trim procedure refused the part, because the held value after its 4 nA preset was -3.547 nA, more than 10 % of full scale from the inverted input, and the testbench failed with that message.
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| fitted current bound (nA) | 6.3 | 4.9 | 8.5 |
+| dr_db (model) | 46.6 | 41.4 | 48.1 |
+| thd_gap_db | 0.87 | 7.38 | 0.56 |
+| THD at 4 nA, model (dB) | -40.0 | -21.4 | -39.3 |
+| THD at 4 nA, transistor (dB) | -39.1 | -28.8 | -39.8 |
 
-The entry names spec:dynamic_range, which fails at both. The gap at tt shows a weakness of the model as well: its smooth bound does not clip as sharply as the transistors do.
+The entry names spec:dynamic_range, which fails at tt and slow_cold. At 1 um the bound fell below 4 nA at slow_cold, where the trim procedure then refused the part and the testbench gave no figure, and signoff does not count a run without a figure as a catch. The gap at slow_cold shows a weakness of the model as well: its smooth bound does not clip as sharply as the transistors do.
