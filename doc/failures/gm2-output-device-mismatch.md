@@ -16,3 +16,5 @@ We changed one group at a time in a copy of sample 21's netlist:
 | both | 1.612 | 0.899 |
 
 The output devices at four times the area read 1.77 % worst of the same 30 seeds, 87.9 pA worst offset, -36.3 dB THD and 52.8 degrees of loaded margin at slow_cold (on the netlist copy), and were drawn. They failed the class-AB stage's own common-mode row, 2.07 % at slow_cold against 1.3 % before, on the schematic too, because the output devices at L=4 no longer match the L=2 followers whose Vgs they copy. With the followers and the gate reference also at L=4 (eight follower units, to keep I0 = IF/4) the common-mode error fell to 1.1 %, but the function testbench at slow_cold read 15.9 % on the schematic. Both changes were taken back. held_gain stands in signoff/pending.
+
+A third attempt kept every class-AB device at L=2 and doubled the count instead: two output units per output device and eight follower units a side, with four gate-reference units, so that I0 = IF/4 and the common-mode row (1.26 to 1.40 %) held. It was drawn, clean in DRC and LVS, and read 1.27 % for function at slow_cold on the schematic. Over 30 mismatch samples on the schematic (`signoff sim signoff/vouris.toml offset --corner tt --samples 30 --schematic`, 2026-12-23) it read a worst held gain error of 2.57 % against 1.83 % for the committed circuit on the schematic, so the area of the output devices is not what the L=4 devices gained. Their longer channel also lowers the output conductance through which the common-mode drift in hold turns into a differential error, which points at the output conductance of the pull and push devices rather than at their matching. The change was taken back.
