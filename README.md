@@ -35,32 +35,32 @@ The table lists every row of the specification and the project's own rows, as th
 
 <!-- figure table: begin, written by tools/datasheet.py -->
 
-Figures from the clean-clone CI run of 2026-12-23 (`signoff run` on signoff/vouris_gm2.toml and signoff/vouris.toml, an earlier design, before XMFF at L=2 and the trim procedure), except the rows of the function, trim, overload and model testbenches, which come from `signoff sim signoff/vouris.toml BENCH --corner tt,slow_cold,fast_hot -j 2` on the present design, 2026-12-23 between 04:40 and 05:03 UTC.
+Figures from the clean-clone CI run of 2026-12-23 (.ci/run with an empty HOME, `signoff run` on signoff/vouris_gm2.toml and signoff/vouris.toml, commit 6d6fd3e).
 
 | Row | What it is | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.91 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.91 | 1.67 | 0.775 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.2 | -34.9 | -43.5 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.4 | -35.1 | -43.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | settling | Settling of a 4 nA step to 0.5% from the start of track, after trim | at most 40 us | 35 | 35 | 35 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_margin_idle | Sampling-loop phase margin in track, 0 nA held current, trimmed code | at least 45 deg | 79.8 | 79.7 | 80.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_margin_held | Sampling-loop phase margin in track, 4 nA held current, trimmed code | at least 45 deg | 67.4 | 65.5 | 69.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 90.1 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 94.4 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | quiescent_current | Quiescent supply current at 1.6 V, clock running, no input, highest trim code | at most 200 nA | 177.9 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 58.6 | 58.2 | 59.7 | model | met |
 | dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 58.6 | 58.2 | 59.7 | model | stretch, met |
 | model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 1.45 | 1.69 | 1.37 | model | met |
-| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 99.2 | 99.7 | 103.7 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 99.3 | 99.7 | 103.6 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | cmfb2_phase_margin | Class-AB stage CMFB loop phase margin, worst trim code | at least 45 deg | 92.6 | 95.6 | 91.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 32.1 | 55.9 | 1.32 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 32.1 | 55.9 | 1.26 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_min (own) | Shortest gap between consecutive switch events of the phase generator | at least 10 ns | 23.8 | 43.1 | 13.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_max (own) | Longest gap between consecutive switch events of the phase generator | at most 200 ns | 35.6 | 65 | 19.5 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 1.51 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met, listed in pending |
+| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 2.09 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, pending |
 | next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.334 | 1.04 | 0.322 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 58.8 | 52.9 | 63.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 61.3 | 56.1 | 65.2 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 1 | 2 | 0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0627 | 0.000571 | 0.00485 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.31 | 1.32 | 1.25 | transistors, vouris_gm2 extracted | met |
+| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0138 | 0.000754 | 0.00727 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.35 | 1.38 | 1.28 | transistors, vouris_gm2 extracted | met |
 
 signoff labels every row of vouris "schematic", because its configuration is of kind models. vouris_gm2 is simulated from the extraction all the same, as the netlists folder of the run shows, and the other blocks are schematics.
 
@@ -68,15 +68,17 @@ A row with mismatch samples gives the worst of them, and a blank figure is a cor
 
 <!-- figure table: end -->
 
-Other figures, from the clean-clone CI run of 2026-12-23 unless a run is named:
+Other figures, from the same CI run unless a run is named:
 
-- The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 37 degrees at tt, 25 at slow_cold and 47 at fast_hot. It is printed and gates nothing.
-- At tt: droop 15.8 pA over the hold, next cell's overshoot 5.7 %, closed-loop overshoot 0.9 %, summing-node capacitance 512 fF, crossover 17.7 kHz idle and 51.7 kHz at 4 nA. The quiescent current at code 7 is 132 nA at slow_cold and 252 nA at fast_hot (1.8 V, 70 C).
-- In the CI run, the slow_cold misses of function and overload_recovery came from a systematic held offset of 21 pA at zero input at that corner, which the extracted cell's unbalanced couplings between the CMFB2 control and the two plates caused (0.1 pA at tt). The schematic read 1.4 % for function at slow_cold. With XMFF at L=2 the present design reads 1.67 % and 2 periods there, as in the table.
-- The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv, extracted vouris_gm2) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.69 to 1.35 %, loaded margin 54.7 to 62.8 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
-- vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and both planted faults (start-up gate on vss, a hold-capacitor via left out) are caught.
+- The trim procedure picked code 4 at tt, 7 at slow_cold and 2 at fast_hot, from readings of 2.64, 5.61 and 0.91 % at code 4. The model testbench uses the same codes.
+- The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 41 degrees at tt, 29 at slow_cold and 51 at fast_hot. It is printed and gates nothing.
+- At tt: droop 15.6 pA over the hold, next cell's overshoot 3.3 %, closed-loop overshoot 0.5 %, summing-node capacitance 512 fF, crossover 17.9 kHz idle and 52.0 kHz at 4 nA.
+- The model's held noise is 20.7, 18.9 and 23.7 pA rms at tt, slow_cold and fast_hot, of which gm1's share is 15.3, 13.3 and 17.6 pA (estimates from .noise). The -34 dB input lies at the class-AB current bound, 24.9, 21.7 and 32.3 nA peak.
+- The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv, extracted vouris_gm2) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.67 to 1.23 %, loaded margin 57.7 to 65.0 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
+- The headroom table (`make headroom`, doc/headroom.md) meets 4 UT + 50 mV for every signal-path device at slow_cold and at ff, 70 C and 1.4 V, except the class-AB followers and their feedback devices at the latter (132 and 129 mV against 168 mV), which stand in signoff/pending.
+- vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and the three planted faults (start-up gate on vss, a hold-capacitor via left out, the class-AB current bounds drawn 1.25 um wide) are caught.
 
-The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance.
+The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, a shorter feedback device in the flipped followers, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance. The production trim procedure (trim/, doc/trim.md) and the behavioural model (model/, doc/model.md) are described in their notes, and the datasheet is doc/datasheet.md.
 
 ## Use
 
@@ -99,7 +101,7 @@ Longer runs are make targets whose results are committed:
 - `make headroom` writes the headroom of every signal-path device at slow_cold and at ff, 70 C and 1.4 V (doc/headroom.md, doc/results/headroom.csv).
 - `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots).
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores shared with another simulation job) took 17 min 43 s of wall time and 78 min of CPU, passed 123 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris, and exited 0. `make test` alone took 1061 s.
+CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores, commit 6d6fd3e) took 13 min 13 s of wall time and 84 min of CPU, passed 258 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (held_gain, listed in signoff/pending), and exited 0. `make test` alone took 791 s.
 
 ## Layout of the project
 
@@ -110,6 +112,8 @@ CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signof
 | signoff/ | the configuration, the locked rows and the pending list |
 | sizing/ | gm/ID, gate-delay and hold-sweep tables with their generators |
 | layout/ | the gdstk script that draws vouris_gm2, and its plot |
+| trim/ | the production trim procedure and its testbench |
+| model/ | the behavioural model and its testbench |
 | tests/ | pytest cases, their input files (tests/cases, with their generator) and the planted faults |
-| doc/ | the design review, block notes, design failures and recorded sweeps |
-| tools/ | the plot of `make sim`, the trim sweep and the crossing runs |
+| doc/ | the datasheet, the design review, block notes, design failures and recorded sweeps |
+| tools/ | the plot of `make sim`, the trim sweep, the crossing runs, the headroom table, the offset budget and the datasheet's table and curves |

@@ -67,32 +67,32 @@ The trim pins set the class-AB bias IB2 in eighths of nominal, from 4/8 at code 
 
 <!-- figure table: begin, written by tools/datasheet.py -->
 
-Figures from the clean-clone CI run of 2026-12-23 (`signoff run` on signoff/vouris_gm2.toml and signoff/vouris.toml, an earlier design, before XMFF at L=2 and the trim procedure), except the rows of the function, trim, overload and model testbenches, which come from `signoff sim signoff/vouris.toml BENCH --corner tt,slow_cold,fast_hot -j 2` on the present design, 2026-12-23 between 04:40 and 05:03 UTC.
+Figures from the clean-clone CI run of 2026-12-23 (.ci/run with an empty HOME, `signoff run` on signoff/vouris_gm2.toml and signoff/vouris.toml, commit 6d6fd3e).
 
 | Row | What it is | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.91 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.91 | 1.67 | 0.775 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.2 | -34.9 | -43.5 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.4 | -35.1 | -43.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | settling | Settling of a 4 nA step to 0.5% from the start of track, after trim | at most 40 us | 35 | 35 | 35 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_margin_idle | Sampling-loop phase margin in track, 0 nA held current, trimmed code | at least 45 deg | 79.8 | 79.7 | 80.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_margin_held | Sampling-loop phase margin in track, 4 nA held current, trimmed code | at least 45 deg | 67.4 | 65.5 | 69.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 90.1 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 94.4 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | quiescent_current | Quiescent supply current at 1.6 V, clock running, no input, highest trim code | at most 200 nA | 177.9 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 58.6 | 58.2 | 59.7 | model | met |
 | dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 58.6 | 58.2 | 59.7 | model | stretch, met |
 | model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 1.45 | 1.69 | 1.37 | model | met |
-| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 99.2 | 99.7 | 103.7 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 99.3 | 99.7 | 103.6 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | cmfb2_phase_margin | Class-AB stage CMFB loop phase margin, worst trim code | at least 45 deg | 92.6 | 95.6 | 91.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 32.1 | 55.9 | 1.32 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 32.1 | 55.9 | 1.26 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_min (own) | Shortest gap between consecutive switch events of the phase generator | at least 10 ns | 23.8 | 43.1 | 13.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_max (own) | Longest gap between consecutive switch events of the phase generator | at most 200 ns | 35.6 | 65 | 19.5 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 1.51 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met, listed in pending |
+| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 2.09 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, pending |
 | next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.334 | 1.04 | 0.322 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 58.8 | 52.9 | 63.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 61.3 | 56.1 | 65.2 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 1 | 2 | 0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0627 | 0.000571 | 0.00485 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.31 | 1.32 | 1.25 | transistors, vouris_gm2 extracted | met |
+| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0138 | 0.000754 | 0.00727 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.35 | 1.38 | 1.28 | transistors, vouris_gm2 extracted | met |
 
 signoff labels every row of vouris "schematic", because its configuration is of kind models. vouris_gm2 is simulated from the extraction all the same, as the netlists folder of the run shows, and the other blocks are schematics.
 
@@ -108,7 +108,7 @@ python3 tools/datasheet.py --run "the CI run of DATE" \
     --values signoff/vouris_gm2.toml build/signoff/vouris_gm2/spec/values.csv
 ```
 
-A later `--values` file replaces every row that it carries, which is how the present table takes the function, trim, overload and model rows from runs of the present design. The script refuses a values file that it cannot read in full, a row that the configuration does not know, and a row with no figure that is not pending, and then writes nothing.
+A later `--values` file replaces every row that it carries, so the rows of one testbench can be taken from a later run. The script refuses a values file that it cannot read in full, a row that the configuration does not know, and a row with no figure that is not pending, and then writes nothing.
 
 The model rows (dynamic_range, dynamic_range_stretch and model_agreement) come from the behavioural model. Its THD is simulated, and its held noise is an estimate from .noise runs, because ngspice does not simulate the noise of a clocked circuit. The dynamic range is therefore an estimate too.
 
@@ -118,7 +118,7 @@ A falling step ends in the idle loop, whose crossover scales with the class-AB b
 
 ## Curves
 
-Each curve below is made by `make datasheet-plots`, which runs the testbenches named in its caption into build/datasheet and draws the plots with tools/plot_datasheet.py. The plots shown are from the run of 2026-12-23, 04:55 UTC, on the present design. "Extracted" means vouris_gm2 simulated from its extracted layout with the other blocks as schematics.
+Each curve below is made by `make datasheet-plots`, which runs the testbenches named in its caption into build/datasheet and draws the plots with tools/plot_datasheet.py. The plots shown are from the run of 2026-12-23, 04:55 UTC, on the circuit of the table's CI run. "Extracted" means vouris_gm2 simulated from its extracted layout with the other blocks as schematics.
 
 ### Held against input
 
@@ -160,7 +160,7 @@ vouris_gm2 as drawn by layout/vouris_gm2.py, 130.5 um by 75.1 um, with the class
 
 These stand in the pending list, with the best figures we have.
 
-- The held gain error (own row) reads 2.09 % at tt, worst of 30 mismatch samples, on the present design (`signoff sim signoff/vouris.toml offset`, 2026-12-23), against 2 %. The next worst sample reads 1.62 %, and the CI run of the earlier design read 1.51 %. The mismatch of the class-AB output devices leaves a common-mode current in hold, which the next cell's CMFB2 absorbs over the whole hold.
+- The held gain error (own row) reads 2.09 % at tt, worst of 30 mismatch samples (the CI run of the table), against 2 %. The next worst sample reads 1.62 %. In the worst sample the held output carries a common-mode current in hold, which the next cell's CMFB2 absorbs over the whole hold, and the summing nodes' drift turns into a differential error through the output conductance of the class-AB pull and push devices. Three attempts are recorded in the failure note on the output devices.
 - Headroom is short at ff, 1.4 V and 70 C, a crossing of the specification's ranges outside the three corners. The flipped followers XMF3 keep 132 mV and their feedback devices XMFF 129 mV, against 4 UT + 50 mV = 168 mV. The two drain-source voltages add up to the Vgs of XMFF, about 262 mV there. Moving XMFF to L = 2 um, for the function row at slow_cold, took 24 mV from XMF3, and a thick-oxide XMFF met the rule but cost the thd row its margin at slow_cold.
 
-The table's thd, offset, held_gain and other rows not named in the run line are from the earlier design, before XMFF moved to L = 2 um. The thd row is judged at code 4 and reads -34.9 dB at slow_cold there, 0.9 dB inside the limit. At the picked code 7 the thd testbench's circuit reads -38.6 dB on the present design (transistor record of the model testbench). The next CI run will replace every figure of the table.
+The thd row is judged at code 4 and reads -35.1 dB at slow_cold, 1.1 dB inside the limit. At the code that the trim procedure picks there (7) the same circuit reads -38.6 dB (transistor record of the model testbench).
