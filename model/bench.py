@@ -46,7 +46,7 @@ def deck(template, folder, name, values):
     text = (ROOT / "model" / template).read_text()
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    leftover = re.search(r"@[A-Z]+@", text)
+    leftover = re.search(r"@[A-Z0-9]+@", text)
     if leftover:
         raise ModelError(f"{template}: placeholder {leftover.group(0)} was left unfilled")
     path = folder / name
@@ -68,19 +68,11 @@ def ngspice(folder, path):
 
 
 def thd_deck(folder, header, netlist, code):
-    """The thd testbench's own circuit at the trim code, with the corner's models and cells."""
-    lines = (ROOT / "benches" / "thd.spice").read_text().splitlines()
-    body, coded = [], False
-    for line in lines[1:]:
-        if line.lower().startswith(".include "):
-            line = f".include {ROOT / line.split()[1]}"
-        elif re.match(r"^\.param\b.*\bcode=", line, re.I):
-            line, count = re.subn(r"\bcode=\S+", f"code={code}", line)
-            coded = count == 1
-        body.append(line)
-    if not coded:
-        raise ModelError("benches/thd.spice sets no trim code on a .param line")
-    text = "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    """The thd testbench's own circuit at the trim code, written by the trim testbench's deck writer."""
+    try:
+        text = trim_bench.deck(str(ROOT / "benches" / "thd.spice"), code, header, netlist)
+    except trim_bench.BenchError as error:
+        raise ModelError(str(error)) from error
     path = folder / "thd.spice"
     path.write_text(text)
     return path
