@@ -215,8 +215,7 @@ def main():
     }
     figures.update(notes)
     figures.update({f"time_{name}_s": seconds for name, seconds in timing.items()})
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

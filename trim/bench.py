@@ -9,7 +9,7 @@ import sys
 
 import procedure
 from procedure import ROOT, MeasureError
-from measure import trim_figures
+from measure import print_figures, trim_figures
 
 READING_DECK = os.path.join(ROOT, "trim", "reading.spice")
 TRIM_DECK = os.path.join(ROOT, "benches", "trim.spice")
@@ -86,8 +86,7 @@ def main():
     simulate("trim", deck(TRIM_DECK, code, header, netlist), folder, TRIM_FILES)
     figures = {"code": code, "reading_pct": reading}
     figures.update(trim_figures(folder, SETTLE_SKIP))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
