@@ -29,7 +29,7 @@ layout: setup
 
 # MAIN JOB
 # The whole channel at tt on the step pattern, with its input and held values and a plot.
-sim: setup check-tools
+sim: setup check-tools layout
 	@case "$(CODE)" in [0-7]) ;; *) echo "error: CODE must be a trim code from 0 to 7, not '$(CODE)'" >&2; exit 2;; esac
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --at code=$(CODE) --out build/sim
 	@grep '^sample:' $(SIM_RUN)/post.log

@@ -28,11 +28,11 @@ cs_n in_n 0 0.2p
 * NEXT CELL
 * The device's held current flows through vm_p and vm_n into the next cell, which tracks while the
 * device holds. delta offsets the next cell's input pins to read the device's output conductance.
-* The next cell's trim pins are tied low (code 0, its slowest class-AB bias), the harder successor:
-* at the device's own code the function testbench read 1.17 % at slow_cold against 1.67 %.
+* The next cell's trim code is 1 (half the nominal class-AB bias), a slower successor than a cell at
+* the device's own code. Code 0 is a quarter of nominal and slower than any code the trim procedure picks.
 vm_p out_p lin_p {delta/2}
 vm_n out_n lin_n {-delta/2}
-xload vddl 0 clkl lin_p lin_n lout_p lout_n 0 0 0 vouris
+xload vddl 0 clkl lin_p lin_n lout_p lout_n 0 0 vddl vouris
 bterm term 0 v=v(xload.xcore.vcm)
 vt_p lout_p term 0
 vt_n lout_n term 0

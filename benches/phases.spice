@@ -1,6 +1,7 @@
 Vouris phase generator testbench
 .include design/vouris_phases.spice
 .include design/vouris_switch.spice
+.include design/vouris_switch_lvt.spice
 
 * SUPPLY AND CLOCK
 vsup vdd 0 pwl(0 0 2u {vdd})
@@ -11,28 +12,29 @@ rclk clkin clk 1k
 xphases clk s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b vdd 0 vouris_phases
 
 * SWITCH LOADS
+* As in the channel: S1 and S3 are four low-threshold gates a side, S2 also drives the CMFB2 sample.
 vcm cm 0 0.6
-xs1_1 cm cm s1 s1b vdd 0 vouris_switch
-xs1_2 cm cm s1 s1b vdd 0 vouris_switch
-xs1_3 cm cm s1 s1b vdd 0 vouris_switch
-xs1_4 cm cm s1 s1b vdd 0 vouris_switch
-xs1_5 cm cm s1 s1b vdd 0 vouris_switch
-xs1_6 cm cm s1 s1b vdd 0 vouris_switch
-xs1_7 cm cm s1 s1b vdd 0 vouris_switch
-xs1_8 cm cm s1 s1b vdd 0 vouris_switch
+xs1_1 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_2 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_3 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_4 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_5 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_6 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_7 cm cm s1 s1b vdd 0 vouris_switch_lvt
+xs1_8 cm cm s1 s1b vdd 0 vouris_switch_lvt
 xs1d_1 cm cm s1d s1db vdd 0 vouris_switch
 xs1d_2 cm cm s1d s1db vdd 0 vouris_switch
 xs2_1 cm cm s2 s2b vdd 0 vouris_switch
 xs2_2 cm cm s2 s2b vdd 0 vouris_switch
 xs2_3 cm cm s2 s2b vdd 0 vouris_switch
-xs3_1 cm cm s3 s3b vdd 0 vouris_switch
-xs3_2 cm cm s3 s3b vdd 0 vouris_switch
-xs3_3 cm cm s3 s3b vdd 0 vouris_switch
-xs3_4 cm cm s3 s3b vdd 0 vouris_switch
-xs3_5 cm cm s3 s3b vdd 0 vouris_switch
-xs3_6 cm cm s3 s3b vdd 0 vouris_switch
-xs3_7 cm cm s3 s3b vdd 0 vouris_switch
-xs3_8 cm cm s3 s3b vdd 0 vouris_switch
+xs3_1 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_2 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_3 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_4 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_5 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_6 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_7 cm cm s3 s3b vdd 0 vouris_switch_lvt
+xs3_8 cm cm s3 s3b vdd 0 vouris_switch_lvt
 xs4 cm cm s4 s4b vdd 0 vouris_switch
 
 * WIRE LOAD ESTIMATES

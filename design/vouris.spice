@@ -8,7 +8,15 @@
 xbias vdd vss trim0 trim1 trim2 vbn vbp vcp vbf vcm vouris_bias
 xphases clk s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b vdd vss vouris_phases
 xgm1 vdd vss sum_p sum_n g_p g_n vbn vbp vcp vrefg cm1o cm1i vouris_gm1
-xgm2 vdd vss xg_p xg_n x_p x_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2h vouris_gm2
+xgm2 vdd vss xg_p xg_n xc_p xc_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2h vouris_gm2
+
+* PLATE RESISTORS
+* In series with each hold capacitor, between the plate node and the capacitor's top plate. They place a
+* left-half-plane zero near 1/(CH (RZ - 1/gm1)), which keeps the next cell's loop damped while the cell
+* before it holds up to the current bound. No direct current flows in them, so the held value is that of
+* the plates once S2 has opened and x and the top plate have shared their charge (RZ Cx, about 0.2 us).
+XRZ_p x_p xc_p vss sky130_fd_pr__res_xhigh_po_0p35 l=411 ; 3 Mohm; 2.5 Mohm left 44.6 degrees at 13 nA held at fast_hot, extracted
+XRZ_n x_n xc_n vss sky130_fd_pr__res_xhigh_po_0p35 l=411
 
 * SAMPLING SWITCHES
 * S1 and S3 are four low-threshold gates each, because a held cell's current flows through its own S3

@@ -31,14 +31,17 @@ XNC vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XPC vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; W=0.5, because W=0.42 at L=20 fails the model's parameter check at ss
 
 * COMMON-MODE REFERENCE
-XPM1 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two unit copies, 10 nA sets the output resistance
-XPM2 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNM2 vcm vcm vcm_mid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; low threshold, so vcm sits about 0.1 V under two Vgs and the switches keep gate drive at 1.4 V
-XNM1 vcm_mid vcm_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM1 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, 5 nA, which pays for the wider trim range at code 7
+XNM2 vcm vcm vcm_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold, so vcm sits about 0.1 V under two Vgs and the switches keep gate drive at 1.4 V; half width at half current keeps vcm
+XNM1 vcm_mid vcm_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCM vcm vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.25 pF, small enough to recover from a 10 mV step in 20 us
 
 * TRIM
-* One unit nfet (W=0.5 L=2) carries 0.125 nA. The base branch is four units and the trim bits add one, two and four.
+* One unit nfet (W=0.5 L=2) carries 0.125 nA. The base branch is two units and the trim bits add two, three
+* and six, so codes 0 to 7 give 2, 4, 5, 7, 8, 10, 11 and 13 units. Code 4 stays at the nominal eight
+* units. The steps are not uniform, because a binary code that keeps code 4 at eight units and code 1 at
+* the old code 0's four can reach no more than 13 units at code 7, which slow_cold needs with the plate
+* resistors.
 XPT1 trim_tap1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W=1 stack of L = 30 um, 1 nA from vbp
 XPT2 trim_tap2 vbp trim_tap1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPT3 trim_tap3 vbp trim_tap2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,17 +58,19 @@ XNR5 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.1
 XNR6 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNR7 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNR8 trim_ref trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNB1 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; base, four units
+XNB1 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; base, two units
 XNB2 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNB3 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNB4 vbf trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN0A bit0 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; bit 0, one unit
-XN1A bit1 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; bit 1, two units
+XN0A bit0 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; bit 0, two units
+XN0B bit0 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN1A bit1 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; bit 1, three units
 XN1B bit1 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XN2A bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; bit 2, four units
+XN1C bit1 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2A bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; bit 2, six units
 XN2B bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN2C bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XN2D bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2E bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN2F bit2 trim_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XS0 vbf trim0 bit0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch on the drain side, off leakage far below a unit
 XS1 vbf trim1 bit1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2 vbf trim2 bit2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

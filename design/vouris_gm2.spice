@@ -15,15 +15,17 @@ XMF3_n1 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=
 XMF3_n2 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMF3_n3 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMF3_n4 d_n xg_n a_n vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMFF_p a_p d_p l_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; short, because its gate loads d, the follower loop's slow node; L=4 cost 3 degrees of loaded margin at slow_cold
-XMFF_n a_n d_n l_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMFF_p a_p d_p l_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; short, because its gate loads d, the follower loop's slow node; 0.6 is the shortest gate that the layout's contact line allows
+XMFF_n a_n d_n l_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CURRENT BOUND
 * Each feedback device sinks the follower current and both output devices of its side through a
 * source on vbn. Without the bound a cell that holds far beyond full scale loads the next cell with a
-* negative conductance larger than gm1, and the two cells latch at hundreds of nanoamps.
-XML_p l_p vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 26 nA at tt, 13 nA per output device, so 4 nA stays well inside
-XML_n l_n vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* negative conductance larger than gm1, and the two cells latch at hundreds of nanoamps. Below the bound
+* the class-AB gm rises with the held current, and the loaded loop of the next cell must stay damped up
+* to it, so the bound sits at about 2.5 times full scale at slow_cold.
+XML_p l_p vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; held current bounded near 10.6, 13.2 and 17.5 nA at slow_cold, tt and fast_hot
+XML_n l_n vbn vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
 
 * OUTPUT DEVICES
 XMOA_p sum_p xg_n a_p vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pull from sum_p, I0 = IF/4
