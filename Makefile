@@ -6,7 +6,7 @@ CORNER ?= tt
 SETUP_STAMP := build/setup.stamp
 SIM_RUN = build/sim/spec/function/tt_code_$(CODE).0
 
-.PHONY: all setup check-tools layout sim test sweep-trim crossings headroom offset-budget sizing schedule datasheet-plots clean
+.PHONY: all setup check-tools layout sim test sweep-trim crossings headroom offset-budget sizing schedule datasheet-plots thd-curve clean
 
 all: test
 
@@ -69,6 +69,11 @@ datasheet-plots: setup check-tools layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --out build/datasheet/function || test $$? -eq 1
 	$(SIGNOFF) sim tools/sweep_trim.toml trim_code --corner tt --at code=4 --out build/datasheet/trim || test $$? -eq 1
 	$(PYTHON) tools/plot_datasheet.py build/datasheet doc/plots
+
+# Transistor THD at 4, 8, 12, 16 and 24 nA at each corner, at the code that the trim procedure picks there,
+# for the datasheet's THD curve; about 8 minutes on three cores.
+thd-curve: setup check-tools layout
+	$(PYTHON) tools/thd_curve.py doc/results/thd_amplitude.csv
 
 # GENERATED FILES
 sizing: setup

@@ -293,3 +293,156 @@ simulation.
        nanoseconds of each other (phase gaps of 13 to 65 ns), and the next cell's held value
        stays within 1.04 % of the device's at slow_cold, 0.33 % at tt and 0.32 % at fast_hot.
      - function.next_error_pct (own row next_cell_function, at most 2 % of 4 nA, every corner).
+
+Review of the landed channel
+----------------------------
+
+The channel of 3aee7a9 was run above full scale and against the way a part is trimmed and powered.
+Each case below was seen in a testbench run on a copy. W1, W2, W7, W9 and W10 are fixed in this
+revision; W3 to W6 and W8 are the next piece of work and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 33 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The held cell and the tracking next cell oscillated above about 2.5 times full scale: loaded
+       margins of 21, -6 and -19 degrees at 8, 12 and 16 nA held at slow_cold, and a swing of 5 to
+       8.5 nA peak-to-peak at about 80 kHz at the end of holds of 12 nA or more.
+     - Blocks function beyond full scale
+     - A 3 Mohm xhigh_po resistor in series with each hold capacitor (a left-half-plane zero near
+       the high-current crossover), the class-AB bound at 2.2 um (10.6, 13.2 and 17.5 nA at
+       slow_cold, tt and fast_hot), the follower feedback devices at L = 0.6 um, and a trim range
+       widened at the top (failure notes on the hand-over range and the trim range). The quiescent
+       current at code 7 fell to 174 nA.
+     - Own rows loaded_margin_range (lowest loaded margin from 0 up to the bound that the
+       testbench finds, at least 45 degrees) and hold_ringing (swing over the last 20 us of holds
+       up to and beyond the bound, at most 1 % of the held value), every corner.
+   * - W2
+     - The model put the -34 dB input at 21.7 to 32.3 nA, where the transistors read -20.5 to
+       -29.2 dB, so dr_db described the model and not the circuit.
+     - False pass (dynamic_range)
+     - The model integrates the next cell's loop loaded by the held cell, with the plate resistors
+       and the class-AB stage's own lag, and the model testbench runs the transistors at the
+       model's -34 dB input. The lower bound moves that input to 8 to 16 nA.
+     - Own row thd_limit_confirm (transistor THD at the model's -34 dB input within 3 dB of
+       -34 dB), every corner; dr_db printed beside it; the transistor THD curve of
+       ``make thd-curve`` (doc/results/thd_amplitude.csv) in the datasheet.
+   * - W3
+     - The trim reading is taken at each corner's own temperature and supply, not at the tester's.
+     - Costs margin
+     - Not fixed yet.
+     - Pending (trim_tester_condition).
+   * - W4
+     - trim.settle_us is read in the 5 us steps of the test lengths.
+     - Costs margin
+     - Not fixed yet.
+     - Pending (settle_interpolated).
+   * - W5
+     - held_gain reads 2.088 % in sample 21 of 30 with an inferred mechanism.
+     - Blocks held_gain
+     - Not fixed yet; its breakdown by device group follows W1's fix.
+     - Pending (held_gain).
+   * - W6
+     - The power-up testbench ramps the supply in 10 us only; a 1 ms ramp is not run with the next
+       cell.
+     - Costs coverage
+     - Not fixed yet.
+     - Pending (powerup_slow_ramp).
+   * - W7
+     - The phases testbench loaded S1 and S3 with the standard switch, about half the gate load of
+       the channel's low-threshold gates.
+     - False pass
+     - The testbench hangs vouris_switch_lvt on s1 and s3, as the channel does. The gaps read 23.8
+       to 36.1 ns at tt, 43.0 to 65.8 ns at slow_cold and 13.4 to 20.0 ns at fast_hot.
+     - phase_gap_min and phase_gap_max, every corner.
+   * - W8
+     - The gm2_common_mode row is held at 50 mV because 100 mV misses.
+     - Costs coverage
+     - Not fixed yet.
+     - Pending (gm2_common_mode_measured).
+   * - W9
+     - ``make sim`` failed on a fresh clone, because it did not build the layout that the
+       configuration names.
+     - Blocks the main command
+     - ``make sim`` depends on ``make layout``.
+     - .ci/run runs ``make sim`` on its clean checkout before ``make test``.
+   * - W10
+     - The model's planted fault changed the layout script alone, a slip that LVS would catch.
+     - False catch
+     - The model fault is now a slip in the circuit itself, made alike in the netlist and the
+       drawing, so that only a row can catch it.
+     - The fault entry on spec:dynamic_range in signoff/vouris.toml.
+
+Review of the hand-over revision
+--------------------------------
+
+The revision for W1 and W2 (plate resistors, a lower bound, a shorter follower feedback device, a wider
+trim range, the new rows) was reviewed once before it was committed, by a reviewer who had only the
+specification and the changed plan and worked by hand and small scripts, with no simulation. The
+plan then proposed 3 Mohm, a trim law of 1 to 14 eighths and a halved gm1 folding diode. The values
+built came from runs on copies after the review, as the fix column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 33 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The plan's margins came from an ideal 4 Mohm resistor; with 3 Mohm the zero moves up and about
+       10 degrees are lost at the slow_cold bound, and fast_hot had no figure at its bound.
+     - Blocks loaded_margin_range
+     - The value was chosen from runs with the kit's xhigh_po device (its end capacitances
+       included) and vouris_gm2 extracted at all three corners, in 1 nA steps up to each bound:
+       2.5 Mohm left 44.6 degrees at fast_hot (13 nA), 3 Mohm 48 to 52 degrees.
+     - loaded.pm_range_deg, every corner.
+   * - H2
+     - The 51 to 54 dB quoted for the dynamic range assume the -34 dB input at the bound and the
+       noise at code 4; at the trimmed code the noise is larger.
+     - Blocks dynamic_range
+     - The model computes the noise at the trimmed code. A bound at 1.9 um put the transistor
+       -34 dB input at 7.7 nA at slow_cold and was not kept; the bound stays at 2.2 um.
+     - model.dr_db beside model.transistor_thd_at_limit_db, every corner.
+   * - H3
+     - The settling of a falling step to zero has no final value to take 0.5 % of, and a
+       proportional reading-to-bias map under-trims once the resistors add a fixed term.
+     - False pass
+     - settle_us is the slower of a rising and a falling step, each within 0.5 % of the 4 nA step,
+       as before. The trim rule is fitted to recorded sweeps of every code at the three corners,
+       so the fixed term is in the data.
+     - trim.settle_us at the code that the procedure picks; doc/results/sweep_trim_*.csv.
+   * - H4
+     - A bound read after a 40 nA track leaves the tracking cell railed, so a margin there is read
+       on a saturated loop.
+     - False pass
+     - The range figure takes levels below the bound only, and a level whose loop gain at the
+       lowest frequency is below 10 fails the testbench instead of passing.
+     - loaded.pm_range_deg and its measurement tests.
+   * - H5
+     - A 3 dB window on THD spans about 3 dB of amplitude below the knee, and 0.3 dB at the knee.
+     - False pass or fail
+     - No change: the row is the one asked for. The -34 dB input lies at the knee of the bound,
+       where the window is strict in amplitude.
+     - model.thd_limit_gap_db; the transistor curve of ``make thd-curve``.
+   * - H6
+     - The hold-ringing row passes a pair with a margin near 25 degrees.
+     - Minor
+     - No change: the damping is judged by loaded_margin_range.
+     - loaded.pm_range_deg.
+   * - H7
+     - The shorter follower feedback device speeds the follower loop, whose own margin no
+       testbench shows.
+     - Costs margin
+     - Not built as a row. An AC run of vouris_gm2 alone on a copy (schematic, slow_cold, codes 0
+       and 7, held currents from 0 to 9.8 nA) showed no peaking of the transfer below 3 MHz. A
+       local oscillation would show in the transient rows.
+     - hold_ringing, function, overload_recovery and powerup_with_signal, every corner.

@@ -30,18 +30,18 @@ def case(name):
 # gives another code.
 
 @pytest.mark.parametrize("name, reading, code", [
-    ("reading_slow_cold.dat", 5.611, 7),
-    ("reading_tt.dat", 2.636, 4),
-    ("reading_fast_hot.dat", 0.9136, 2),
+    ("reading_slow_cold.dat", 8.137, 7),
+    ("reading_tt.dat", 4.454, 5),
+    ("reading_fast_hot.dat", 1.885, 3),
 ])
 def test_corner_records(name, reading, code):
     assert procedure.trim(case(name)) == (pytest.approx(reading, abs=1e-4), code)
 
 
 @pytest.mark.parametrize("reading, code, factors", [
-    (5.611, 7, (0.5, -1)),  # twice the reading is clipped to 7 as well
-    (2.636, 4, (2, 0.5, -1)),
-    (0.9136, 2, (2, 0.5, -1)),
+    (8.137, 7, (0.5, -1)),  # twice the reading is clipped to 7 as well
+    (4.454, 5, (2, 0.5, -1)),
+    (1.885, 3, (2, 0.5, -1)),
 ])
 def test_corner_readings_scaled_or_negated(reading, code, factors):
     for factor in factors:
@@ -50,22 +50,22 @@ def test_corner_readings_scaled_or_negated(reading, code, factors):
 
 def test_bench_record():
     # reading.dat of the trim testbench at slow_cold, code 4, cut to the rows that the procedure reads
-    assert procedure.trim(case("reading_bench_slow_cold.dat")) == (pytest.approx(5.611, abs=1e-3), 7)
+    assert procedure.trim(case("reading_bench_slow_cold.dat")) == (pytest.approx(8.137, abs=1e-3), 7)
 
 
 # BETWEEN CODES
 
 def test_between_two_codes():
-    assert procedure.trim(case("reading_between.dat")) == (pytest.approx(4.3), 6)
+    assert procedure.trim(case("reading_between.dat")) == (pytest.approx(5.0), 6)
 
 
 def test_between_two_codes_reversed():
     # the same record with input and held values of opposite sign
-    assert procedure.trim(case("reading_between_reversed.dat")) == (pytest.approx(4.3), 6)
+    assert procedure.trim(case("reading_between_reversed.dat")) == (pytest.approx(5.0), 6)
 
 
 def test_on_a_threshold():
-    assert procedure.trim(case("reading_at_threshold.dat")) == (pytest.approx(3.89), 5)
+    assert procedure.trim(case("reading_at_threshold.dat")) == (pytest.approx(4.474), 5)
 
 
 def test_codes_rise_with_the_reading():
@@ -79,15 +79,15 @@ def test_codes_rise_with_the_reading():
 
 @pytest.mark.parametrize("name, reading, code", [
     ("reading_very_slow.dat", 20.0, 7),
-    ("reading_overshoot.dat", -1.0, 0),
+    ("reading_overshoot.dat", -2.0, 0),
 ])
 def test_clipped(name, reading, code):
     assert procedure.trim(case(name)) == (pytest.approx(reading), code)
 
 
 def test_settled_reading_still_trims():
-    # A step that settled within the test track needs code 0 by the line, and the guard raises it to 1.
-    assert procedure.trim(case("reading_settled.dat")) == (pytest.approx(0.02), 1)
+    # A step that settled within the test track needs code 1 by the line, and the guard raises it to 2.
+    assert procedure.trim(case("reading_settled.dat")) == (pytest.approx(0.02), 2)
 
 
 def test_not_a_number():
@@ -134,12 +134,12 @@ def test_missing(tmp_path):
 
 def test_main_prints_reading_and_code(capsys):
     assert procedure.main([case("reading_slow_cold.dat")]) == 0
-    assert capsys.readouterr().out.split("\n")[:2] == ["reading_pct = 5.611", "code = 7"]
+    assert capsys.readouterr().out.split("\n")[:2] == ["reading_pct = 8.137", "code = 7"]
 
 
 def test_main_reading_only(capsys):
     assert procedure.main([case("reading_tt.dat"), "--reading-only"]) == 0
-    assert capsys.readouterr().out == "reading_pct = 2.636\n"
+    assert capsys.readouterr().out == "reading_pct = 4.454\n"
 
 
 @pytest.mark.parametrize("name", ["reading_empty.dat", "reading_not_inverted.dat", "no_such_record.dat"])

@@ -150,17 +150,34 @@ def model_curves(runs, temperatures):
         noise = {name: printed(log, f"{name}_estimate_pa") for name in ("sampled_noise", "gm1_share", "hold_noise", "held_noise")}
         code = printed(log, "code")
         curves[corner] = {"amplitudes": bench.AMPLITUDES * 1e9, "thd": sweep, "transistor": transistor,
-                          "amplitude": bench.THD_AMPLITUDE * 1e9, "noise": noise, "label": f"{corner}, code {code:.0f}"}
+                          "amplitude": bench.THD_AMPLITUDE * 1e9, "noise": noise, "code": round(code),
+                          "label": f"{corner}, code {code:.0f}"}
         print(f"plot_datasheet: model at {corner}, code {code:.0f}, THD at 4 nA {transistor:.2f} dB (transistors)")
     return curves
 
 
-def plot_thd(curves, plots):
+def read_thd_curve(path):
+    """Transistor THD against amplitude by corner, from the table of make thd-curve."""
+    with open(require(path), newline="") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    points = {}
+    for row in rows:
+        points.setdefault(row["corner"], []).append((float(row["amplitude_na"]), float(row["thd_db"]), int(row["code"])))
+    missing = [corner for corner in CORNERS if len(points.get(corner, [])) < 2]
+    if missing:
+        raise PlotError(f"{path}: no transistor curve for {', '.join(missing)}")
+    return {corner: sorted(values) for corner, values in points.items()}
+
+
+def plot_thd(curves, transistor_points, plots):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, curve in curves.items():
         axis.semilogx(curve["amplitudes"], curve["thd"], color=COLOURS[corner], marker=".", label=f"{curve['label']}, model")
-        axis.semilogx([curve["amplitude"]], [curve["transistor"]], color=COLOURS[corner], marker="s", markersize=7,
-                      markerfacecolor="none", linestyle="none", label=f"{curve['label']}, transistors")
+        amplitudes, thd, codes = zip(*transistor_points[corner])
+        if set(codes) != {curve["code"]}:
+            raise PlotError(f"{corner}: the transistor curve ran at code {sorted(set(codes))}, the model at {curve['code']}")
+        axis.semilogx(amplitudes, thd, color=COLOURS[corner], marker="s", markersize=6, markerfacecolor="none",
+                      linestyle=":", label=f"{curve['label']}, transistors")
     axis.axhline(LIMITS["thd"], color="0.4", linestyle="--", linewidth=1, label="-34 dB")
     axis.set_xticks([1, 2, 4, 10, 20, 40], ["1", "2", "4", "10", "20", "40"])
     axis.set_xlabel("input, differential peak (nA)")
@@ -249,7 +266,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", help="the run folder of make datasheet-plots")
     parser.add_argument("plots", help="folder for the PNG files")
-    parser.add_argument("--sweeps", default=str(ROOT / "doc" / "results"), help="folder of sweep_trim_CORNER.csv")
+    parser.add_argument("--sweeps", default=str(ROOT / "doc" / "results"),
+                        help="folder of sweep_trim_CORNER.csv and thd_amplitude.csv")
     args = parser.parse_args(argv)
     runs, plots = pathlib.Path(args.runs), pathlib.Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)
@@ -257,7 +275,7 @@ def main(argv=None):
         check_extracted(runs / "model")
         curves = model_curves(runs, corner_temperatures())
         plot_function(runs, plots)
-        plot_thd(curves, plots)
+        plot_thd(curves, read_thd_curve(pathlib.Path(args.sweeps) / "thd_amplitude.csv"), plots)
         plot_settling(pathlib.Path(args.sweeps), plots)
         plot_loop(runs, plots)
         plot_noise(curves, plots)

@@ -28,10 +28,12 @@ READING_RANGE = (-10.0, 50.0)  # percent, of a settling falling step
 
 # RULE
 # code = 4 + ceil((reading - TARGET_PCT) / PER_CODE_PCT), clipped to 0..7. trim/fit.py fitted both to the
-# recorded code sweeps of 2026-12-23 (make sweep-trim at tt, slow_cold and fast_hot, vouris_gm2 extracted,
-# the other blocks as schematics), whose steps and tables are in the note Production trim, under Rule.
-TARGET_PCT = 3.08            # needs exactly code 4, less a guard of 0.3 of a code
-PER_CODE_PCT = 0.81          # for each code needed
+# recorded code sweeps of 2026-12-23 on the circuit with the plate resistors and the wider trim range (make
+# sweep-trim at tt, slow_cold and fast_hot, vouris_gm2 extracted, the other blocks as schematics), whose
+# steps and tables are in the note Production trim, under Rule. The codes' steps of the bias are not uniform,
+# and the rule takes them from the sweeps as they are.
+TARGET_PCT = 3.357           # needs exactly code 4, less a guard of 0.3 of a code
+PER_CODE_PCT = 1.117         # for each code needed
 
 
 def reading_tracks(columns, skip=WARMUP_TRACKS):

@@ -103,14 +103,14 @@ def cut_record(source, name, about):
 
 KNOWN = {
     # name: (reading in percent, about)
-    "reading_slow_cold.dat": (5.611, "the reading of slow_cold at code 4"),
-    "reading_tt.dat": (2.636, "the reading of tt at code 4"),
-    "reading_fast_hot.dat": (0.9136, "the reading of fast_hot at code 4"),
-    "reading_between.dat": (4.3, "a reading between the thresholds of codes 5 and 6"),
-    "reading_at_threshold.dat": (3.89, "a reading exactly on the threshold of code 5"),
+    "reading_slow_cold.dat": (8.137, "the reading of slow_cold at code 4"),
+    "reading_tt.dat": (4.454, "the reading of tt at code 4"),
+    "reading_fast_hot.dat": (1.885, "the reading of fast_hot at code 4"),
+    "reading_between.dat": (5.0, "a reading between the thresholds of codes 5 and 6"),
+    "reading_at_threshold.dat": (4.474, "a reading exactly on the threshold of code 5"),
     "reading_very_slow.dat": (20.0, "a reading beyond what code 7 can correct"),
     "reading_settled.dat": (0.02, "a reading that has settled before the end of the test track"),
-    "reading_overshoot.dat": (-1.0, "a reading of a step that passed its final value"),
+    "reading_overshoot.dat": (-2.0, "a reading of a step that passed its final value"),
 }
 
 
@@ -119,8 +119,8 @@ def write_cases():
         write_record(name, f"trim reading record, {about}, {reading} %", reading_record(reading))
 
     write_record("reading_between_reversed.dat",
-                 "trim reading record, reading_between.dat with the input and held values of opposite sign, 4.3 %",
-                 reading_record(4.3, level=-4 * NA))
+                 "trim reading record, reading_between.dat with the input and held values of opposite sign, 5.0 %",
+                 reading_record(5.0, level=-4 * NA))
 
     refused = {
         "held_doubled": ("the held value twice the inverted input", {"gain": 1.0}),

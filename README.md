@@ -25,7 +25,7 @@ The cell inverts, as every second-generation current memory does: a cell fed +4 
 | clk | input | 10 kHz, high for the 50 us track phase, vdd levels |
 | in_p, in_n | input | differential input current into the summing nodes in track; tied to VCM_SUM in hold |
 | out_p, out_n | output | held differential current, drawn from the next cell's summing nodes in hold |
-| trim2, trim1, trim0 | input | static code of the class-AB bias, IB2 = (4 + code)/8 of nominal, code 4 untrimmed |
+| trim2, trim1, trim0 | input | static code of the class-AB bias, IB2 = 2, 4, 5, 7, 8, 10, 11 and 13 eighths of nominal for codes 0 to 7, code 4 untrimmed |
 
 Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak of i_d.
 
@@ -85,7 +85,7 @@ The changes since the first cut, their reasons and the reviews that covered them
 The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (the make targets install these with pip), GNU make, and `signoff`, the sign-off command installed on these machines. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means every failure is on the pending list, and `SIGNOFF FAIL` means one is not.
 
 ```
-make sim [CODE=4]    # the whole channel at tt on the step pattern 0, +4, -4, +2, -1 nA
+make sim [CODE=4]    # draws the layout, then the whole channel at tt on the step pattern 0, +4, -4, +2, -1 nA
 make layout          # draws vouris_gm2 into build/gds/vouris_gm2.gds
 make test            # layout, pytest, then signoff run on signoff/vouris_gm2.toml and signoff/vouris.toml (what CI runs)
 ```
@@ -99,7 +99,8 @@ Longer runs are make targets whose results are committed:
 - `make crossings` runs the shortest testbench of each block at the crossings of the specification's ranges (ff at 70 C and 1.4 V with passives low, ss at 0 C and 1.4 V with passives low, ff at 70 C and 1.8 V with passives high) and writes doc/results/crossings.csv.
 - `make offset-budget` writes the held-offset budget by device group (doc/offset_budget.md).
 - `make headroom` writes the headroom of every signal-path device at slow_cold and at ff, 70 C and 1.4 V (doc/headroom.md, doc/results/headroom.csv).
-- `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots).
+- `make thd-curve` runs the thd testbench at 4, 8, 12, 16 and 24 nA at each corner, at the code that the trim procedure picks there, and writes doc/results/thd_amplitude.csv.
+- `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots), with the transistor THD curve of doc/results/thd_amplitude.csv.
 
 CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores, commit 6d6fd3e) took 13 min 13 s of wall time and 84 min of CPU, passed 258 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (held_gain, listed in signoff/pending), and exited 0. `make test` alone took 791 s.
 

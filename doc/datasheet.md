@@ -31,7 +31,7 @@ The channel is a closed sampling loop of two stages. A folded-cascode stage (gm1
 | clk | input | 10 kHz, high for the 50 us track phase, vdd levels |
 | in_p, in_n | input | differential input current into the summing nodes in track, tied to VCM_SUM in hold |
 | out_p, out_n | output | held differential current, drawn from the next cell's summing nodes in hold |
-| trim2, trim1, trim0 | input | static code of the class-AB bias, IB2 = (4 + code)/8 of nominal, code 4 untrimmed |
+| trim2, trim1, trim0 | input | static code of the class-AB bias, IB2 = 2, 4, 5, 7, 8, 10, 11 and 13 eighths of nominal for codes 0 to 7, code 4 untrimmed |
 
 Currents are differential (i_d = i_p - i_n), and a 4 nA input is 4 nA peak of i_d.
 
@@ -61,7 +61,7 @@ While clk is high the cell tracks. S1 joins the input pins to the summing nodes,
 
 The cell inverts, like any second-generation current memory. A cell fed +4 nA in track sinks 4 nA from the next cell in hold. Because the plates float in hold and follow the summing nodes, the class-AB stage must reject its input common mode, which the stage of two flipped voltage followers does (the gm2_common_mode row).
 
-The trim pins set the class-AB bias IB2 in eighths of nominal, from 4/8 at code 0 to 11/8 at code 7, and a higher code makes the loop settle faster. The code is chosen once per part by the trim procedure (see Trim). The trim and model testbenches run at the code that the procedure picks at their corner, the quiescent current row at code 7, where the cell draws most, and the other testbenches at code 4.
+The trim pins set the class-AB bias IB2 in eighths of nominal, from 2/8 at code 0 to 13/8 at code 7 (2, 4, 5, 7, 8, 10, 11 and 13), and a higher code makes the loop settle faster. The steps are not uniform, because code 4 stays at the nominal bias while the top of the range reaches what slow_cold needs. The code is chosen once per part by the trim procedure (see Trim). The trim and model testbenches run at the code that the procedure picks at their corner, the quiescent current row at code 7, where the cell draws most, and the other testbenches at code 4.
 
 ## Figures
 
