@@ -154,7 +154,7 @@ Held noise at zero input by share, an estimate from .noise runs of the model tes
 
 ![vouris_gm2 layout](vouris_gm2_layout.png)
 
-vouris_gm2 as drawn by layout/vouris_gm2.py, 130.5 um by 75.1 um, with the class-AB core and CMFB2 in two device rows and the hold array in a ring of dummies (plot by layout/plot_layout.py). It is clean in Magic and KLayout DRC and matches its schematic in netgen LVS (`signoff run signoff/vouris_gm2.toml`).
+vouris_gm2 as drawn by layout/vouris_gm2.py, 127.7 um by 75.1 um, with the class-AB core and CMFB2 in two device rows and the hold array in a ring of dummies (plot by layout/plot_layout.py). It is clean in Magic and KLayout DRC and matches its schematic in netgen LVS (`signoff run signoff/vouris_gm2.toml`).
 
 ## Known limits
 

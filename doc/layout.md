@@ -13,7 +13,7 @@ The cell is two device rows with a met2 bus between them and the hold array in a
 - Every run of groups of one kind has its own implant, tap strip and, for pfets, n-well, so wells and substrate are tied inside the block.
 - Every port is a met2 track with a pin (69/16) and a label (69/5) at its left end.
 
-The cell is 130.5 um by 75.1 um, 9,794 um² (the bounding box that signoff reports as vouris_gm2.area_um2), against 17,409 um² for the former row layout.
+The cell is 127.7 um by 75.1 um, 9,584 um² (the bounding box that signoff reports as vouris_gm2.area_um2), against 17,409 um² for the former row layout. The narrower current bounds (2.2 um instead of 4 um) and the shorter follower feedback devices (0.6 um instead of 2 um) of the hand-over revision took 2.8 um off its width.
 
 ## Class-AB core
 
@@ -23,7 +23,7 @@ Each half-cell holds its own flipped follower beside its own output devices, so 
 - The two XMF3 fingers of a chain are tied by a poly bar on the far side of the diffusion and carry one gate contact, which keeps three xg lines out of the bus.
 - The contacts on d and the gate of XMFF are joined by met1 at the pad row, and one li line takes d to a 3.3 um track in the lowest bus slot. The drain line of XMPF comes down onto that track.
 - a and l never enter the bus. Their contacts drop to met1 straps on the far side of the half-cell, at 1.3 um and 1.9 um from the row edge.
-- Past its endcap every lying gate narrows to a 0.4 um neck up to its contact, which keeps the gate of XMFF, 2 um long, from loading d with poly.
+- Past its endcap every lying gate narrows to a 0.4 um neck up to its contact, which keeps the gate of XMFF from loading d with poly. XMFF is 0.6 um long, the shortest gate that the contact line beside it allows.
 - XMPF_p, XMPM_n, XMPD_n, XMPD_p, XMPM_p and XMPF_n form one group centred on the axis, so each XMPF sits over its own follower and each mirror over the XMOB that drives it.
 
 The differential output of a half depends on the sum of its XMOA and XMOB currents against its own follower. XMOA and XMOB sit at the two ends of the half, symmetric about the follower units, so a linear threshold gradient along the row cancels in that sum to first order.
