@@ -1,4 +1,4 @@
-Vouris loaded margin: loop gain of a tracking cell while the cell before it holds 0, +4, -4, +7 and -7 nA
+Vouris loaded margin: loop gain of a tracking cell while the cell before it holds levels up to the current bound
 .include design/vouris.spice
 .param code=4 ihold=0 settrack=1 rset=1e16 vplate_p=0 vplate_n=0 vcmfb=0 vsource=0.70
 
@@ -61,9 +61,27 @@ vt_n lout_n term 0
 
 .control
 set num_threads=1
-let index = 0
-foreach level 0 4n -4n 7n -7n
-  alterparam ihold=$level
+
+* PASSES
+* The first pass tracks 40 nA, and the current that the holding cell then holds is the bound. The passes
+* after it hold 0 to the bound in 1 nA steps, 97 % of the bound, and -4, -7 nA and the top level negated.
+* Every counter and the level list are made by let before the first analysis, so they live in the const
+* plot and are found from every later plot.
+let pass = 0
+let passes = 1
+let levels = vector(1)
+let level = 40e-9
+let held = 0
+let bound = 0
+let top = 0
+let last = 0
+while pass lt passes
+  if pass gt 0
+    let level = levels[pass-1]
+  end
+
+  * TRACK
+  alterparam ihold=$&level
   alterparam settrack=1
   alterparam rset=1e16
   reset
@@ -72,7 +90,9 @@ foreach level 0 4n -4n 7n -7n
   let plate_n = v(x_n)
   let control = v(cm2h)
   let reference = v(xdut.vcm)
-  echo "tracked $level: plates $&plate_p $&plate_n V, CMFB2 control $&control V, vcm $&reference V"
+  echo "tracked $&level: plates $&plate_p $&plate_n V, CMFB2 control $&control V, vcm $&reference V"
+
+  * HOLD
   alterparam vplate_p=$&plate_p
   alterparam vplate_n=$&plate_n
   alterparam vcmfb=$&control
@@ -81,11 +101,39 @@ foreach level 0 4n -4n 7n -7n
   reset
   op
   let held = (i(vm_p)-i(vm_n))*1e9
-  echo "held $level: $&held nA"
-  ac dec 20 10 10meg
-  let loop = -(v(xload.x_p)-v(xload.x_n))/(v(xload.xg_p)-v(xload.xg_n))
-  wrdata loaded_{$&index}.dat loop
-  let index = index + 1
+  echo "held $&level: $&held nA"
+
+  * LEVEL LIST
+  * Levels at or above the bound would be the tracking cell at its own bound, so the integer levels stop
+  * below it.
+  if pass eq 0
+    let bound = abs(held)
+    let top = floor(bound - 1e-6)
+    let last = 0.97*bound
+    if top gt last
+      let last = top
+    end
+    let levels = vector(top+5)*1e-9
+    let levels[top+1] = 0.97*bound*1e-9
+    let levels[top+2] = -4e-9
+    let levels[top+3] = -7e-9
+    let levels[top+4] = -last*1e-9
+    let passes = length(levels) + 1
+    echo "bound $&bound nA, $&passes passes"
+    echo "bound $&bound" > loaded_levels.dat
+  end
+
+  * LOOP GAIN
+  if pass gt 0
+    ac dec 20 10 10meg
+    let loop = -(v(xload.x_p)-v(xload.x_n))/(v(xload.xg_p)-v(xload.xg_n))
+    let index = pass - 1
+    let nanoamps = level*1e9
+    wrdata loaded_{$&index}.dat loop
+    echo "$&index $&nanoamps $&held" >> loaded_levels.dat
+  end
+
+  let pass = pass + 1
 end
 .endc
 .end

@@ -15,6 +15,12 @@ END_MARGIN = 0.5e-6        # last read before the hold ends
 INPUT_LEAD = 1e-6          # input read before the sampling edge
 RECOVERY_TOLERANCE = 0.02  # 2 % of full scale, after an overload or a power-up
 OVERLOAD = 40e-9           # the overload track's input
+SATURATED_GAIN = 10        # loop gain at the lowest frequency below which a loop is saturated
+LEVEL_STEP = 2e-9          # widest step between the loaded testbench's levels
+KNEE = 0.97                # top loaded level, as a fraction of the bound
+HELD_TOLERANCE = 0.05      # a holding cell's held current against its level, and 50 pA more
+RINGING_LEVELS = (8e-9, -12e-9, 16e-9, -20e-9, 40e-9)  # the hold ringing testbench's tracks
+RINGING_WINDOW = 20e-6     # end of the hold over which the swing is read
 
 
 class MeasureError(Exception):
@@ -352,19 +358,121 @@ def trim_figures(folder, skip):
     return figures
 
 
+def read_levels(path):
+    """Bound and (level, held) rows of the loaded testbench's level list, in nA, in the order of its loop files."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip() and not line.startswith("#")]
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "bound":
+        raise MeasureError(f"{path}: does not open with the bound")
+    try:
+        bound = float(lines[0][1])
+        rows = [[float(value) for value in line] for line in lines[1:]]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from error
+    if any(len(row) != 3 for row in rows) or not np.all(np.isfinite([bound] + sum(rows, []))):
+        raise MeasureError(f"{path}: expected index, level and held current on every row")
+    if [row[0] for row in rows] != list(range(len(rows))):
+        raise MeasureError(f"{path}: the levels are not numbered 0 to {len(rows) - 1} in order")
+    if not bound > 0:
+        raise MeasureError(f"{path}: a bound of {bound:g} nA")
+    return bound, [(level, held) for _, level, held in rows]
+
+
+def level_index(levels, level):
+    """Position of a level (nA) in the list, or None."""
+    return next((index for index, value in enumerate(levels) if abs(value - level) < 1e-3), None)
+
+
+def check_levels(bound, levels):
+    """The levels below the bound must run from 0 to at least KNEE of it in steps of at most LEVEL_STEP, with
+    both signs at 4 nA, at 7 nA and at the top level."""
+    positive = sorted(level for level in levels if 0 <= level < bound)
+    if not positive or abs(positive[0]) > 1e-3:
+        raise MeasureError("the level list does not start at 0 nA")
+    widest = max(np.diff(positive), default=0.0)
+    if widest > LEVEL_STEP * 1e9 + 1e-3:
+        raise MeasureError(f"the level list leaves a step of {widest:.2f} nA below the bound")
+    top = positive[-1]
+    if top < KNEE * bound - 1e-3:
+        raise MeasureError(f"the level list stops at {top:.2f} nA, below {KNEE * 100:.0f} % of the "
+                           f"{bound:.2f} nA bound")
+    for level in (4.0, -4.0, 7.0, -7.0, -top):
+        if level_index(levels, level) is None or abs(level) >= bound:
+            raise MeasureError(f"the level list holds no {level:+.5g} nA below the {bound:.2f} nA bound")
+
+
 def loaded_figures(folder):
-    """Lowest margin of the tracking cell's loop up to full scale held before it (0, +4, -4 nA), and
-    beyond it (+7, -7 nA), from the files that the deck wrote in that order."""
+    """Margins of the tracking cell's loop for every level that the cell before it holds below the current
+    bound, from the level list and the loop files that the deck wrote. A level at or above the bound has the
+    tracking cell at its own bound and is left out."""
+    bound, rows = read_levels(os.path.join(folder, "loaded_levels.dat"))
+    levels = [level for level, _ in rows]
+    check_levels(bound, levels)
     margins = {}
-    for index, held in enumerate(("0", "+4", "-4", "+7", "-7")):
+    for index, (level, held) in enumerate(rows):
+        if abs(level) >= bound:
+            print(f"held {level:+.5g} nA: at or above the {bound:.2f} nA bound, left out")
+            continue
+        # The cell inverts: it holds the level negated.
+        if abs(held + level) > HELD_TOLERANCE * abs(level) + 0.05:
+            raise MeasureError(f"held {level:+.5g} nA: the holding cell holds {held:+.4g} nA")
         frequency, (loop,) = read_complex(os.path.join(folder, f"loaded_{index}.dat"))
+        if abs(loop[0]) < SATURATED_GAIN:
+            raise MeasureError(f"held {level:+.5g} nA: loop gain {abs(loop[0]):.3g} at {frequency[0]:.4g} Hz, "
+                               "a saturated loop")
         margin, crossover = phase_margin(frequency, loop, unstable_pole=True)
-        print(f"held {held} nA: phase margin {margin:.1f} degrees at {crossover / 1e3:.1f} kHz")
-        margins[held] = margin
+        print(f"held {level:+.5g} nA: holds {held:+.4f} nA, phase margin {margin:.1f} degrees at "
+              f"{crossover / 1e3:.2f} kHz")
+        margins[index] = margin
+
+    def at(level):
+        return margins[level_index(levels, level)]
+
+    paired = [level for level in levels if 0 < level < bound and level_index(levels, -level) is not None]
     return {
-        "pm_loaded_deg": min(margins[held] for held in ("0", "+4", "-4")),
-        "pm_loaded_7na_deg": min(margins["+7"], margins["-7"]),
+        "pm_loaded_deg": min(at(0.0), at(4.0), at(-4.0)),
+        "pm_loaded_7na_deg": min(at(7.0), at(-7.0)),
+        "pm_range_deg": min(margins.values()),
+        "bound_na": bound,
+        "sign_gap_deg": worst(abs(at(level) - at(-level)) for level in paired),
     }
+
+
+# HOLD RINGING
+
+def ringing_figures(columns, skip):
+    """Peak-to-peak swing of the held current over the end of every hold, in percent of the held value.
+
+    The tracks after the start-up must carry exactly the RINGING_LEVELS, and every hold must hold its track
+    inverted, no more than it tracked and at least 90 % of the smallest level: the bound lies above it."""
+    time = columns["time"]
+    entries = samples(columns, skip)
+    if len(entries) != len(RINGING_LEVELS):
+        raise MeasureError(f"expected {len(RINGING_LEVELS)} holds after the start-up tracks, found {len(entries)}")
+    floor = 0.9 * min(abs(level) for level in RINGING_LEVELS)
+    swings, rows = [], []
+    for entry, expected in zip(entries, RINGING_LEVELS):
+        tracked = value_at(time, columns["input"], entry["track_end"] - INPUT_LEAD)
+        if abs(tracked - expected) > 0.05 * abs(expected):
+            raise MeasureError(f"a track at {tracked * 1e9:+.2f} nA where {expected * 1e9:+.0f} nA was expected")
+        end = entry["hold_end"] - END_MARGIN
+        start = end - RINGING_WINDOW
+        if start < entry["track_end"]:
+            raise MeasureError("a hold shorter than the ringing window")
+        held = value_at(time, columns["held"], end)
+        inverted = -math.copysign(1.0, tracked) * held
+        if not floor <= inverted <= 1.05 * abs(tracked):
+            raise MeasureError(f"the hold after {tracked * 1e9:+.2f} nA holds {held * 1e9:+.3f} nA")
+        inside = (time > start) & (time < end)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError("too few points for a swing")
+        window = np.concatenate([[value_at(time, columns["held"], start), held], columns["held"][inside]])
+        swing = float(np.max(window) - np.min(window))
+        swings.append(swing / abs(held) * 100)
+        rows.append((tracked, held, swing))
+    return {"ringing_pct": worst(swings)}, rows
 
 
 # RECOVERY
@@ -444,8 +552,9 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["function", "thd", "trim", "cmfb", "loaded", "overload", "powerup"])
-    parser.add_argument("data", help="wrdata file written by the deck (for trim and cmfb, its folder)")
+    parser.add_argument("bench", choices=["function", "thd", "trim", "cmfb", "loaded", "overload", "powerup",
+                                          "hold_ringing"])
+    parser.add_argument("data", help="wrdata file written by the deck (for trim, cmfb and loaded, its folder)")
     parser.add_argument("--skip", type=int, default=0, help="start-up tracks to leave out")
     parser.add_argument("--next", help="function only: wrdata file of the device's and the next cell's held values")
     args = parser.parse_args(argv)
@@ -466,6 +575,11 @@ def main(argv=None):
             figures = overload_figures(read_wrdata(args.data, ["clk", "held", "input"]), args.skip)
         elif args.bench == "powerup":
             figures = powerup_figures(read_wrdata(args.data, ["clk", "held", "phase"]), args.skip)
+        elif args.bench == "hold_ringing":
+            figures, rows = ringing_figures(read_wrdata(args.data, ["clk", "held", "input"]), args.skip)
+            for tracked, held, swing in rows:
+                print(f"hold after {tracked * 1e9:+.2f} nA: held {held * 1e9:+.4f} nA, swing {swing * 1e12:.2f} pA "
+                      f"({swing / abs(held) * 100:.4f} %)")
         else:
             figures = cmfb_figures(args.data)
     except MeasureError as error:

@@ -585,11 +585,64 @@ def test_stable_loop_same_margin_as_unstable_pole():
         measure.phase_margin(frequency, loop)[0], abs=1e-9)
 
 
+def unstable_margin(pole, crossing_gain=20e3, unstable=100.0):
+    """Margin in degrees of 2 pi fc/((s - 2 pi f0)(1 + s/(2 pi p))): atan(f/f0) - atan(f/p) where |L| = 1."""
+    low, high = 1.0, 1e8
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if crossing_gain / (math.hypot(middle, unstable) * math.hypot(1, middle / pole)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.degrees(math.atan(low / unstable) - math.atan(low / pole))
+
+
+def test_unstable_margin_reference():
+    assert unstable_margin(10e3, crossing_gain=10e3) == pytest.approx(51.10, abs=0.3)
+
+
+def loaded_folder(folder, levels=None, unlink=()):
+    """A copy of loaded_a, with another level list or without some files."""
+    shutil.copytree(CASES / "loaded_a", folder)
+    if levels:
+        shutil.copy(case(f"loaded_lists/{levels}"), folder / "loaded_levels.dat")
+    for name in unlink:
+        (folder / name).unlink()
+    return str(folder)
+
+
+LOADED_EXPECTED = {
+    "pm_loaded_deg": unstable_margin(30e3),                              # 59.7, -4 nA in a, +4 nA in b
+    "pm_loaded_7na_deg": unstable_margin(6e3),                           # 30.0
+    "pm_range_deg": unstable_margin(4e3),                                # 24.5, 9 nA in a, 2 nA in b
+    "bound_na": 10.6,
+    "sign_gap_deg": unstable_margin(20e3) - unstable_margin(10e3),       # 13.2, at 10.282 nA
+}
+
+
 @pytest.mark.parametrize("folder", ["loaded_a", "loaded_b"])
-def test_loaded_lowest_margin_in_either_order(folder):
+def test_loaded_figures_in_either_order(folder):
     figures = measure.loaded_figures(str(CASES / folder))
-    assert figures["pm_loaded_deg"] == pytest.approx(59.67, abs=0.3)
-    assert figures["pm_loaded_7na_deg"] == pytest.approx(29.99, abs=0.3)
+    assert set(figures) == set(LOADED_EXPECTED)
+    for name, value in LOADED_EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=0.3), name
+    assert figures["bound_na"] == pytest.approx(10.6, rel=1e-9)
+
+
+def test_loaded_leaves_out_levels_at_the_bound(capsys):
+    # the bound itself with a saturated loop and 12 nA without a loop file
+    figures = measure.loaded_figures(str(CASES / "loaded_above_bound"))
+    for name, value in LOADED_EXPECTED.items():
+        assert figures[name] == pytest.approx(value, abs=0.3), name
+    assert capsys.readouterr().out.count("left out") == 2
+
+
+def test_loaded_saturated_loop_fails():
+    # the 10 nA loop is an integrator of gain 8 at 10 Hz, which alone would read a 90 degree margin
+    frequency, (loop,) = measure.read_complex(case("loaded_saturated/loaded_10.dat"))
+    assert measure.phase_margin(frequency, loop, unstable_pole=True)[0] == pytest.approx(90.0, abs=0.1)
+    with pytest.raises(MeasureError, match="saturated"):
+        measure.loaded_figures(str(CASES / "loaded_saturated"))
 
 
 def test_loaded_inverted_sign_fails():
@@ -597,11 +650,105 @@ def test_loaded_inverted_sign_fails():
         measure.loaded_figures(str(CASES / "loaded_inverted"))
 
 
-def test_loaded_missing_file_fails(tmp_path):
-    for index in range(4):
-        shutil.copy(case(f"loaded_a/loaded_{index}.dat"), tmp_path)
+@pytest.mark.parametrize("unlink", ["loaded_5.dat", "loaded_14.dat", "loaded_levels.dat"])
+def test_loaded_missing_file_fails(tmp_path, unlink):
+    with pytest.raises(MeasureError, match="no such file"):
+        measure.loaded_figures(loaded_folder(tmp_path / "loaded", unlink=[unlink]))
+
+
+@pytest.mark.parametrize("levels, match", [
+    ("no_bound.dat", "bound"),
+    ("bad_number.dat", "unreadable"),
+    ("short_row.dat", "every row"),
+    ("out_of_order.dat", "numbered"),
+    ("nan.dat", "every row"),
+    ("zero_bound.dat", "bound of 0"),
+    ("wide_step.dat", "step of 3.00 nA"),
+    ("no_knee.dat", "stops at 9.00 nA"),
+    ("no_negative_top.dat", "no -10.282 nA"),
+    ("no_negative_four.dat", "no -4 nA"),
+    ("not_inverted.dat", "holds [+]4 nA"),
+    ("empty.dat", "bound"),
+])
+def test_loaded_level_list_refused(tmp_path, levels, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.loaded_figures(loaded_folder(tmp_path / "loaded", levels=levels))
+
+
+def test_main_loaded(capsys):
+    assert measure.main(["loaded", str(CASES / "loaded_b")]) == 0
+    output = capsys.readouterr().out
+    assert output.count("phase margin") == 15
+    assert figures_of(output) == pytest.approx(LOADED_EXPECTED, abs=0.3)
+
+
+def test_main_loaded_saturated(capsys):
+    assert measure.main(["loaded", str(CASES / "loaded_saturated")]) == 1
+    output = capsys.readouterr()
+    assert " = " not in output.out
+    assert "saturated" in output.err
+
+
+# HOLD RINGING
+# Holds of -8, +11, -11, +11 and -11 nA after +8, -12, +16, -20 and +40 nA, each with 5 % of ringing early
+# in the hold, which the figure leaves out.
+
+RINGING = ["clk", "held", "input"]
+RINGING_TRACKS = [8 * NA, -12 * NA, 16 * NA, -20 * NA, 40 * NA]
+RINGING_HELD = [-8 * NA, 11 * NA, -11 * NA, 11 * NA, -11 * NA]
+
+
+@pytest.mark.parametrize("name, worst_hold, swing", [
+    ("ringing_a.dat", 3, 88e-12),   # 0.8 % of 11 nA after -20 nA
+    ("ringing_b.dat", 0, 64e-12),   # 0.8 % of 8 nA after +8 nA
+])
+def test_ringing_worst_hold_in_either_order(name, worst_hold, swing):
+    figures, rows = measure.ringing_figures(record(name, RINGING), 3)
+    assert figures == pytest.approx({"ringing_pct": 0.8}, rel=1e-6)
+    assert [row[0] for row in rows] == pytest.approx(RINGING_TRACKS, rel=1e-9)
+    assert [row[1] for row in rows] == pytest.approx(RINGING_HELD, rel=1e-9)
+    assert rows[worst_hold][2] == pytest.approx(swing, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, match", [
+    ("ringing_weak.dat", "holds"),            # -0.5 nA after +8 nA
+    ("ringing_excess.dat", "holds"),          # -12 nA after +8 nA
+    ("ringing_non_inverting.dat", "holds"),   # every hold with its track's sign
+    ("ringing_wrong_levels.dat", "expected"), # +12 nA where -12 nA belongs
+    ("ringing_short.dat", "found 4"),
+    ("ringing_long.dat", "found 6"),
+])
+def test_ringing_refuses_other_holds(name, match):
+    with pytest.raises(MeasureError, match=match):
+        measure.ringing_figures(record(name, RINGING), 3)
+
+
+@pytest.mark.parametrize("skip", [2, 4])
+def test_ringing_wrong_skip_fails(skip):
     with pytest.raises(MeasureError):
-        measure.loaded_figures(str(tmp_path))
+        measure.ringing_figures(record("ringing_a.dat", RINGING), skip)
+
+
+def test_main_hold_ringing(capsys):
+    assert measure.main(["hold_ringing", case("ringing_a.dat"), "--skip", "3"]) == 0
+    output = capsys.readouterr().out
+    assert output.count("hold after") == 5
+    assert "swing 88.00 pA" in output
+    assert figures_of(output) == pytest.approx({"ringing_pct": 0.8}, rel=1e-5)
+
+
+@pytest.mark.parametrize("arguments", [
+    lambda folder: ["hold_ringing", str(folder / "absent.dat"), "--skip", "3"],
+    lambda folder: ["hold_ringing", case("garbled_cut_row.dat"), "--skip", "3"],
+    lambda folder: ["hold_ringing", case("garbled_nan.dat"), "--skip", "3"],
+    lambda folder: ["hold_ringing", case("ringing_weak.dat"), "--skip", "3"],
+    lambda folder: ["hold_ringing", case("ringing_short.dat"), "--skip", "3"],
+], ids=["missing", "cut row", "nan", "weak hold", "four holds"])
+def test_main_hold_ringing_failure(tmp_path, capsys, arguments):
+    assert measure.main(arguments(tmp_path)) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("measure: ")
 
 
 # OVERLOAD

@@ -537,20 +537,140 @@ def unstable_loop(frequency, crossing_gain, pole):
     return 2 * math.pi * crossing_gain / ((s - 2 * math.pi * 100) * (1 + s / (2 * math.pi * pole)))
 
 
+LOADED_BOUND = 10.6  # nA
+
+
+def loaded_levels(bound=LOADED_BOUND):
+    """Levels (nA) in the testbench's order: 0 to below the bound in 1 nA steps, 97 % of the bound, then
+    -4 and -7 nA and the top level negated."""
+    top = math.ceil(bound) - 1
+    knee = 0.97 * bound
+    return [float(level) for level in range(top + 1)] + [knee, -4.0, -7.0, -max(top, knee)]
+
+
+def saturated_loop(frequency):
+    """80 Hz/(jf): an integrator of gain 8 at 10 Hz, which would read a 90 degree margin."""
+    return 80 / (1j * frequency)
+
+
+def level_list(bound, levels, held=None):
+    held = [-level for level in levels] if held is None else held
+    rows = [f"{index} {number(level)} {number(value)}" for index, (level, value) in enumerate(zip(levels, held))]
+    return "\n".join([f"bound {number(bound)}"] + rows) + "\n"
+
+
+def write_loaded_folder(folder, about, levels, loops, bound=LOADED_BOUND):
+    """A level list and one loop file per level, as the loaded testbench writes them. A level whose loop is
+    None gets no file."""
+    write_text(f"{folder}/loaded_levels.dat", f"loaded level list, {about}", level_list(bound, levels))
+    for index, (level, loop) in enumerate(zip(levels, loops)):
+        if loop is not None:
+            write_complex(f"{folder}/loaded_{index}.dat", f"loop at {level:+.4g} nA held, {about}", AC_FREQUENCY, loop)
+
+
+def loaded_poles(levels, poles):
+    """Loops of 20 kHz/((s - 100 Hz)(1 + s/p)), with p from {level: pole} and 100 kHz elsewhere."""
+    return [unstable_loop(AC_FREQUENCY, 20e3, next((pole for key, pole in poles.items() if abs(key - level) < 1e-9),
+                                                   100e3)) for level in levels]
+
+
 def write_loaded():
-    """Five files a folder, as the loaded testbench writes them: 0, +4, -4, +7 and -7 nA held."""
     write_complex("loop_unstable_pole.dat", "10 kHz/((s - 100 Hz)(1 + s/10 kHz)), starting near 180 degrees",
                   AC_FREQUENCY, unstable_loop(AC_FREQUENCY, 10e3, 10e3))
-    poles = {"a": [200e3, 30e3, 40e3, 6e3, 8e3], "b": [200e3, 40e3, 30e3, 8e3, 6e3]}
+
+    # Poles of each sign in both orders, and the lowest margin at 9 nA in one folder and 2 nA in the other.
+    levels = loaded_levels()
+    knee = levels[-4]
+    poles = {
+        "a": {0: 200e3, 4: 40e3, -4: 30e3, 7: 8e3, -7: 6e3, 9: 4e3, knee: 20e3, -knee: 10e3},
+        "b": {0: 200e3, 4: 30e3, -4: 40e3, 7: 6e3, -7: 8e3, 2: 4e3, knee: 10e3, -knee: 20e3},
+    }
     for suffix, row in poles.items():
-        for index, pole in enumerate(row):
-            write_complex(f"loaded_{suffix}/loaded_{index}.dat",
-                          f"20 kHz/((s - 100 Hz)(1 + s/{pole / 1e3:g} kHz)), file {index} of the loaded testbench",
-                          AC_FREQUENCY, unstable_loop(AC_FREQUENCY, 20e3, pole))
-    for index, pole in enumerate(poles["a"]):
-        write_complex(f"loaded_inverted/loaded_{index}.dat",
-                      f"the loop of loaded_a/loaded_{index}.dat with its sign inverted",
-                      AC_FREQUENCY, -unstable_loop(AC_FREQUENCY, 20e3, pole))
+        about = ", ".join(f"{level:+.4g} nA at {pole / 1e3:g} kHz" for level, pole in row.items())
+        write_loaded_folder(f"loaded_{suffix}", f"bound {LOADED_BOUND} nA, 20 kHz/((s - 100 Hz)(1 + s/p)) with p "
+                            f"{about} and 100 kHz elsewhere", levels, loaded_poles(levels, row))
+    loops = loaded_poles(levels, poles["a"])
+
+    write_loaded_folder("loaded_inverted", "the loops of loaded_a with their sign inverted", levels,
+                        [-loop for loop in loops])
+    saturated = list(loops)
+    saturated[levels.index(10.0)] = saturated_loop(AC_FREQUENCY)
+    write_loaded_folder("loaded_saturated", "the loops of loaded_a, the 10 nA loop saturated at a gain of 8",
+                        levels, saturated)
+    write_loaded_folder("loaded_above_bound", "the loops of loaded_a, then the bound itself with a saturated loop "
+                        "and 12 nA without a loop file", levels + [LOADED_BOUND, 12.0],
+                        loops + [saturated_loop(AC_FREQUENCY), None])
+
+    # Level lists for the loops of loaded_a that the measurement must refuse.
+    short = [level for level in levels if level not in (5.0, 6.0)]
+    low = [float(level) for level in range(10)] + [-4.0, -7.0, -9.0]
+    full = level_list(LOADED_BOUND, levels)
+    lists = {
+        "no_bound": ("without the bound", full.split("\n", 1)[1]),
+        "bad_number": ("a level that does not parse", full.replace("\n3 3 ", "\n3 3x ")),
+        "short_row": ("a row without its held current", full.replace("\n3 3 -3\n", "\n3 3\n")),
+        "out_of_order": ("rows 1 and 2 numbered 2 and 1",
+                         full.replace("\n1 1 ", "\nX ").replace("\n2 2 ", "\n1 2 ").replace("\nX ", "\n2 1 ")),
+        "nan": ("a held current nan", full.replace("\n3 3 -3\n", "\n3 3 nan\n")),
+        "zero_bound": ("a bound of 0", level_list(0.0, levels)),
+        "wide_step": ("no 5 and 6 nA, a 3 nA step", level_list(LOADED_BOUND, short)),
+        "no_knee": ("levels up to 9 nA only", level_list(LOADED_BOUND, low)),
+        "no_negative_top": ("without the top level negated", level_list(LOADED_BOUND, levels[:-1])),
+        "no_negative_four": ("without -4 nA", level_list(LOADED_BOUND, [level for level in levels if level != -4.0])),
+        "not_inverted": ("4 nA held with its own sign",
+                         level_list(LOADED_BOUND, levels, [level if level == 4.0 else -level for level in levels])),
+        "empty": ("no rows at all", ""),
+    }
+    for name, (about, body) in lists.items():
+        write_text(f"loaded_lists/{name}.dat", f"loaded level list, garbled or short: {about}", body)
+
+
+# HOLD RINGING CASES
+
+RINGING_LEVELS = [8 * NA, -12 * NA, 16 * NA, -20 * NA, 40 * NA]
+RINGING_HELD = [-8 * NA, 11 * NA, -11 * NA, 11 * NA, -11 * NA]  # clipped at an 11 nA bound
+
+
+def ringing_record(held, swings, levels=RINGING_LEVELS, early=0.05, startup=3):
+    """Hold ringing record: start-up tracks at 0 nA, then a 50 us track at each level. Each hold holds its
+    value with a triangle of its swing (peak to peak, a fraction of the held value) from 20 us to 2 us before
+    its end, and a triangle of early over its first 22 us, which lies outside the window read."""
+    levels = [0.0] * startup + list(levels)
+    held = [0.0] * startup + list(held)
+    swings = [0.0] * startup + list(swings)
+    clock, windows, stop = clocked([50_000] * len(levels))
+    points = [(0, 0.0)]
+    for (_, end, following), value, swing in zip(windows, held, swings):
+        points += [(end, 0.0), (end + EDGE, value)]
+        points += [(end + 2_000 * step, value * (1 + early / 2 * (-1) ** step)) for step in range(1, 11)]
+        points += [(end + 22_000, value)]
+        points += [(following - 20_000 + 2_000 * step, value + abs(value) * swing / 2 * (-1) ** step)
+                   for step in range(10)]
+        points += [(following - 1_000, value), (following, value), (following + EDGE, 0.0)]
+    return sample(stop, {"clk": clock, "held": points, "input": input_points(windows, levels)})
+
+
+def write_ringing():
+    names = ["clk", "held", "input"]
+    cases = {
+        "a": ("swings 0.2, 0.5, 0.3, 0.8 and 0.4 %", RINGING_HELD, [0.002, 0.005, 0.003, 0.008, 0.004], RINGING_LEVELS),
+        "b": ("swings 0.8, 0.5, 0.3, 0.2 and 0.4 %", RINGING_HELD, [0.008, 0.005, 0.003, 0.002, 0.004], RINGING_LEVELS),
+        "weak": ("as ringing_a, the +8 nA track holding -0.5 nA", [-0.5 * NA] + RINGING_HELD[1:],
+                 [0.002, 0.005, 0.003, 0.008, 0.004], RINGING_LEVELS),
+        "excess": ("as ringing_a, the +8 nA track holding -12 nA", [-12 * NA] + RINGING_HELD[1:],
+                   [0.002, 0.005, 0.003, 0.008, 0.004], RINGING_LEVELS),
+        "non_inverting": ("as ringing_a, every hold with the sign of its track", [-value for value in RINGING_HELD],
+                          [0.002, 0.005, 0.003, 0.008, 0.004], RINGING_LEVELS),
+        "wrong_levels": ("tracks at +8, +12, +16, -20 and +40 nA", [-8 * NA, -11 * NA, -11 * NA, 11 * NA, -11 * NA],
+                         [0.002] * 5, [8 * NA, 12 * NA, 16 * NA, -20 * NA, 40 * NA]),
+        "short": ("the first four holds of ringing_a", RINGING_HELD[:4], [0.002, 0.005, 0.003, 0.008],
+                  RINGING_LEVELS[:4]),
+        "long": ("ringing_a and a sixth hold at 0 nA", RINGING_HELD + [0.0], [0.002, 0.005, 0.003, 0.008, 0.004, 0.0],
+                 RINGING_LEVELS + [0.0]),
+    }
+    for name, (about, held, swings, levels) in cases.items():
+        write_wrdata(f"ringing_{name}.dat", f"hold ringing record, {about}, 5 % early in each hold",
+                     ringing_record(held, swings, levels), names)
 
 
 def write_overload():
@@ -642,6 +762,7 @@ def main(argv=None):
     write_loops()
     write_cmfb()
     write_loaded()
+    write_ringing()
     write_overload()
     write_powerup()
     write_next()
