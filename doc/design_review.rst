@@ -298,8 +298,9 @@ Review of the landed channel
 ----------------------------
 
 The channel of 3aee7a9 was run above full scale and against the way a part is trimmed and powered.
-Each case below was seen in a testbench run on a copy. W1, W2, W7, W9 and W10 are fixed in this
-revision; W3 to W6 and W8 are the next piece of work and stand in signoff/pending until then.
+Each case below was seen in a testbench run on a copy. W1, W7, W9 and W10 are fixed in this
+revision, with the overload hold of W1's ringing row still open; W2 is partly fixed; W3 to W6 and W8 are
+the next piece of work. Every open item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -322,17 +323,19 @@ revision; W3 to W6 and W8 are the next piece of work and stand in signoff/pendin
        current at code 7 fell to 174 nA.
      - Own rows loaded_margin_range (lowest loaded margin from 0 up to the bound that the
        testbench finds, at least 45 degrees) and hold_ringing (swing over the last 20 us of holds
-       up to and beyond the bound, at most 1 % of the held value), every corner.
+       up to and beyond the bound, at most 1 % of the held value), every corner. hold_ringing
+       misses in the hold after a 40 nA track and stands in signoff/pending (failure note on the
+       overload hold).
    * - W2
      - The model put the -34 dB input at 21.7 to 32.3 nA, where the transistors read -20.5 to
        -29.2 dB, so dr_db described the model and not the circuit.
      - False pass (dynamic_range)
-     - The model integrates the next cell's loop loaded by the held cell, with the plate resistors
-       and the class-AB stage's own lag, and the model testbench runs the transistors at the
-       model's -34 dB input. The lower bound moves that input to 8 to 16 nA.
-     - Own row thd_limit_confirm (transistor THD at the model's -34 dB input within 3 dB of
-       -34 dB), every corner; dr_db printed beside it; the transistor THD curve of
-       ``make thd-curve`` (doc/results/thd_amplitude.csv) in the datasheet.
+     - Partly fixed. The lower bound moves the transistor -34 dB input to about 9 to 15 nA
+       (``make thd-curve``). The model's next-cell loop with the plate resistors and the
+       transistor record at the model's own -34 dB input are not built in this revision, so the
+       model still describes the circuit without the plate resistors.
+     - The transistor THD curve of ``make thd-curve`` (doc/results/thd_amplitude.csv);
+       thd_limit_confirm stands in signoff/pending as not built.
    * - W3
      - The trim reading is taken at each corner's own temperature and supply, not at the tester's.
      - Costs margin
@@ -375,9 +378,9 @@ revision; W3 to W6 and W8 are the next piece of work and stand in signoff/pendin
    * - W10
      - The model's planted fault changed the layout script alone, a slip that LVS would catch.
      - False catch
-     - The model fault is now a slip in the circuit itself, made alike in the netlist and the
-       drawing, so that only a row can catch it.
-     - The fault entry on spec:dynamic_range in signoff/vouris.toml.
+     - The model fault is now a slip in the circuit itself, the current bounds 1.25 um wide in the
+       netlist and the drawing alike, so that only a row can catch it.
+     - The fault entry on spec:dynamic_range in signoff/vouris.toml, run by ``signoff run``.
 
 Review of the hand-over revision
 --------------------------------
@@ -386,7 +389,9 @@ The revision for W1 and W2 (plate resistors, a lower bound, a shorter follower f
 trim range, the new rows) was reviewed once before it was committed, by a reviewer who had only the
 specification and the changed plan and worked by hand and small scripts, with no simulation. The
 plan then proposed 3 Mohm, a trim law of 1 to 14 eighths and a halved gm1 folding diode. The values
-built came from runs on copies after the review, as the fix column says.
+built came from runs on copies after the review, as the fix column says. A later run found that the
+xhigh_po body of the plate resistors can run away at slow_cold (failure note on the plate resistor
+runaway), which is not fixed in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +416,8 @@ built came from runs on copies after the review, as the fix column says.
      - Blocks dynamic_range
      - The model computes the noise at the trimmed code. A bound at 1.9 um put the transistor
        -34 dB input at 7.7 nA at slow_cold and was not kept; the bound stays at 2.2 um.
-     - model.dr_db beside model.transistor_thd_at_limit_db, every corner.
+     - model.dr_db at every corner; the transistor curve of ``make thd-curve``. The model's
+       confirmation at its own -34 dB input is not built (pending thd_limit_confirm).
    * - H3
      - The settling of a falling step to zero has no final value to take 0.5 % of, and a
        proportional reading-to-bias map under-trims once the resistors add a fixed term.
@@ -432,7 +438,7 @@ built came from runs on copies after the review, as the fix column says.
      - False pass or fail
      - No change: the row is the one asked for. The -34 dB input lies at the knee of the bound,
        where the window is strict in amplitude.
-     - model.thd_limit_gap_db; the transistor curve of ``make thd-curve``.
+     - The transistor curve of ``make thd-curve``; the row itself is not built yet.
    * - H6
      - The hold-ringing row passes a pair with a margin near 25 degrees.
      - Minor
