@@ -68,15 +68,14 @@ A row with mismatch samples gives the worst of them, and a blank figure is a cor
 
 <!-- figure table: end -->
 
-Other figures, from the same CI run unless a run is named:
+Other figures, each with its run:
 
-- The trim procedure picked code 4 at tt, 7 at slow_cold and 2 at fast_hot, from readings of 2.64, 5.61 and 0.91 % at code 4. The model testbench uses the same codes.
-- The loaded margin with 7 nA held before the tracking cell (beyond full scale) is 41 degrees at tt, 29 at slow_cold and 51 at fast_hot. It is printed and gates nothing.
-- At tt: droop 15.6 pA over the hold, next cell's overshoot 3.3 %, closed-loop overshoot 0.5 %, summing-node capacitance 512 fF, crossover 17.9 kHz idle and 52.0 kHz at 4 nA.
-- The model's held noise is 20.7, 18.9 and 23.7 pA rms at tt, slow_cold and fast_hot, of which gm1's share is 15.3, 13.3 and 17.6 pA (estimates from .noise). The -34 dB input lies at the class-AB current bound, 24.9, 21.7 and 32.3 nA peak.
-- The crossing runs (`make crossings`, 2026-12-23, doc/results/crossings.csv, extracted vouris_gm2) meet every row that their testbenches print at ff 70 C 1.4 V with passives low, ss 0 C 1.4 V with passives low and ff 70 C 1.8 V with passives high: function 0.67 to 1.23 %, loaded margin 57.7 to 65.0 degrees, start-up 9 to 53 us, CMFB margins above 91 degrees and phase gaps from 17.4 to 38.4 ns.
-- The headroom table (`make headroom`, doc/headroom.md) meets 4 UT + 50 mV for every signal-path device at slow_cold and at ff, 70 C and 1.4 V, except the class-AB followers and their feedback devices at the latter (132 and 129 mV against 168 mV), which stand in signoff/pending.
-- vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml), and the three planted faults (start-up gate on vss, a hold-capacitor via left out, the class-AB current bounds drawn 1.25 um wide) are caught.
+- The hand-over revision (design review W1) put a 3 Mohm xhigh_po resistor in series with each hold capacitor, lowered the class-AB current bound to 10.6, 13.2 and 17.5 nA (slow_cold, tt, fast_hot) and widened the top of the trim range. The lowest loaded margin from 0 up to the bound reads 52.1 degrees at slow_cold and 48.4 at fast_hot (signoff sim loaded, vouris_gm2 extracted, 2026-12-23), against -19 degrees at 16 nA on the circuit before. The hold after a 40 nA track still moves (hold_ringing, pending), and the xhigh_po body's model can run away at slow_cold in the thd testbench at code 7 (failure note on the plate resistor runaway).
+- The trim procedure picks code 5 at tt, 7 at slow_cold and 3 at fast_hot, from readings of 4.45, 8.14 and 1.89 % at code 4, by a rule refitted to the recorded sweeps (doc/trim.md).
+- Transistor THD against amplitude at the trimmed codes (`make thd-curve`, doc/results/thd_amplitude.csv, 2026-12-23, extracted): -42.5, -39.9 and -24.7 dB at 4, 8 and 12 nA at tt; -38.7 and -17.6 dB at 8 and 12 nA at slow_cold, where the 4 nA record of that run is the runaway above; -42.2, -39.8, -39.2 and -21.5 dB at 4, 8, 12 and 16 nA at fast_hot.
+- The model (model/, doc/model.md) still describes the circuit without the plate resistors and the lower bound; its confirmation on the transistors at its own -34 dB input is not built (pending).
+- The crossing runs (`make crossings`) and the headroom table (`make headroom`) were not rerun on this revision; their recorded results (doc/results/crossings.csv, doc/headroom.md) are those of the circuit before it.
+- vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml).
 
 The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, a shorter feedback device in the flipped followers, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance. The production trim procedure (trim/, doc/trim.md) and the behavioural model (model/, doc/model.md) are described in their notes, and the datasheet is doc/datasheet.md.
 
@@ -102,7 +101,7 @@ Longer runs are make targets whose results are committed:
 - `make thd-curve` runs the thd testbench at 4, 8, 12, 16 and 24 nA at each corner, at the code that the trim procedure picks there, and writes doc/results/thd_amplitude.csv.
 - `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots), with the transistor THD curve of doc/results/thd_amplitude.csv.
 
-CI (`.ci/run`) installs the Python packages, runs `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores, commit 6d6fd3e) took 13 min 13 s of wall time and 84 min of CPU, passed 258 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (held_gain, listed in signoff/pending), and exited 0. `make test` alone took 791 s.
+CI (`.ci/run`) installs the Python packages, runs `make sim` and then `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores, commit 6d6fd3e) took 13 min 13 s of wall time and 84 min of CPU, passed 258 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (held_gain, listed in signoff/pending), and exited 0. `make test` alone took 791 s.
 
 ## Layout of the project
 
