@@ -160,6 +160,10 @@ vouris_gm2 as drawn by layout/vouris_gm2.py, 127.7 um by 75.1 um, with the class
 
 These stand in the pending list, with the best figures we have.
 
+- The hold after a 40 nA track moves by 30 % of the held value over its last 20 us at slow_cold and by 2.2 % at fast_hot (hold_ringing, 1 %), while the holds up to and at the current bound stay within 0.54 %. The overload charges the summing nodes, whose charge goes into the next cell when the hold begins (failure note on the overload hold).
+- The kit's xhigh_po body of the plate resistors can run away at slow_cold (the thd testbench at code 7 read +0.7 dB), and the model does not describe the plate resistors yet (failure note on the plate resistor runaway, pending thd_limit_confirm).
+- Figures and curves below that name runs before the hand-over revision describe the circuit before it.
+
 - The held gain error (own row) reads 2.09 % at tt, worst of 30 mismatch samples (the CI run of the table), against 2 %. The next worst sample reads 1.62 %. In the worst sample the held output carries a common-mode current in hold, which the next cell's CMFB2 absorbs over the whole hold, and the summing nodes' drift turns into a differential error through the output conductance of the class-AB pull and push devices. Three attempts are recorded in the failure note on the output devices.
 - Headroom is short at ff, 1.4 V and 70 C, a crossing of the specification's ranges outside the three corners. The flipped followers XMF3 keep 132 mV and their feedback devices XMFF 129 mV, against 4 UT + 50 mV = 168 mV. The two drain-source voltages add up to the Vgs of XMFF, about 262 mV there. Moving XMFF to L = 2 um, for the function row at slow_cold, took 24 mV from XMF3, and a thick-oxide XMFF met the rule but cost the thd row its margin at slow_cold.
 
