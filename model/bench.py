@@ -28,9 +28,12 @@ _spec.loader.exec_module(trim_bench)
 
 THD_LIMIT = -34.0
 THD_AMPLITUDE = 4e-9
-AMPLITUDES = np.array([1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 18, 21, 24, 27, 30, 33, 36, 40, 45]) * 1e-9   # peak, differential
+AMPLITUDES = np.array([1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 14, 16, 18, 21, 24, 27, 30, 36, 45]) * 1e-9   # peak, differential
+REFINE_STEPS = 5               # halvings of the crossing's bracket, in dB of amplitude
 LONG_PERIODS = 20
 THD_SKIP = 10                  # as the thd [[bench]] post line
+NEXT_CODE = 1                  # the next cell's code in every whole-channel testbench
+DESIGN = ROOT / "design" / "vouris.spice"
 # ngspice reads .spiceinit from the run folder, and the kit's models need the hsa compatibility mode.
 INIT = """set num_threads=1
 set ng_nomodcheck
@@ -67,15 +70,29 @@ def ngspice(folder, path):
     return text
 
 
-def thd_deck(folder, header, netlist, code):
-    """The thd testbench's own circuit at the trim code, written by the trim testbench's deck writer."""
+def thd_deck(folder, name, header, netlist, code, amplitude=None):
+    """The thd testbench's own circuit at the trim code, written by the trim testbench's deck writer,
+    and at `amplitude` (peak, differential) set on the same .param line as the code."""
     try:
         text = trim_bench.deck(str(ROOT / "benches" / "thd.spice"), code, header, netlist)
     except trim_bench.BenchError as error:
         raise ModelError(str(error)) from error
-    path = folder / "thd.spice"
+    if amplitude is not None:
+        lines = text.splitlines()
+        count = 0
+        for index, line in enumerate(lines):
+            if re.match(r"^\.param\b.*\bcode=", line, re.I):
+                lines[index], count = re.subn(r"\bamplitude=\S+", f"amplitude={amplitude:.6g}", line)
+        if count != 1:
+            raise ModelError("the thd testbench sets no amplitude on the .param line of its code")
+        text = "\n".join(lines) + "\n"
+    path = folder / name
     path.write_text(text)
     return path
+
+
+def trim_bits(code):
+    return {f"TRIM{bit}": "{vdd}" if (code >> bit) & 1 else "0" for bit in range(3)}
 
 
 # FIGURES
@@ -86,6 +103,22 @@ def model_thd(parameters, amplitude, periods=None):
     else:
         phases, held = sampler.long_record(parameters, amplitude, periods=periods)
     return measure.thd_db(phases, held)
+
+
+def transistor_thd(folder, name, header, netlist, code, amplitude=None):
+    """THD and largest held value of one thd testbench record, kept as `name`.dat. The deck always
+    writes thd.dat, which is removed first, so that a run that writes nothing cannot be read from the
+    record before it. The largest held value shows a channel that did not start."""
+    record = folder / "thd.dat"
+    record.unlink(missing_ok=True)
+    ngspice(folder, thd_deck(folder, f"{name}.spice", header, netlist, code, amplitude))
+    if not record.is_file():
+        raise ModelError(f"{name}.spice wrote no thd.dat")
+    kept = record.rename(folder / f"{name}.dat")
+    columns = measure.read_wrdata(str(kept), ["clk", "held", "phase"])
+    peak = max(abs(measure.value_at(columns["time"], columns["held"], entry["hold_end"] - measure.END_MARGIN))
+               for entry in measure.samples(columns, THD_SKIP))
+    return measure.thd_figures(columns, THD_SKIP)["thd_db"], peak
 
 
 def main():
@@ -109,49 +142,51 @@ def main():
         raise ModelError(str(error)) from error
     reading, code = procedure.trim(str(folder / "reading.dat"))
     print(f"trim at {corner}: reading {reading:.3f} % at code {procedure.READ_CODE}, code {code} chosen")
-    bits = {f"TRIM{bit}": "{vdd}" if (code >> bit) & 1 else "0" for bit in range(3)}
-    common = {"HEADER": header, "NETLIST": netlist, "CORNER": corner, "ROOT": ROOT, **bits}
+    common = {"HEADER": header, "NETLIST": netlist, "CORNER": corner, "ROOT": ROOT, **trim_bits(code)}
     timing["trim_reading"] = time.monotonic() - clock
 
     # BIAS POINT
+    # The next cell's IB2 comes from the bias block at its own code.
     clock = time.monotonic()
     log = ngspice(folder, deck("bias.spice", folder, "bias.sp", common))
     vbn, vbp, vcp, vbf, vcm, vrefg = blocks.read_lines(log, "bias", 6)[0]
+    log = ngspice(folder, deck("bias.spice", folder, "bias_next.sp", dict(common, **trim_bits(NEXT_CODE))))
+    vbf_next = blocks.read_lines(log, "bias", 6)[0][3]
 
     # BLOCKS
-    values = dict(common, VBN=vbn, VBP=vbp, VCP=vcp, VBF=vbf, VCM=vcm)
+    values = dict(common, VBN=vbn, VBP=vbp, VCP=vcp, VBF=vbf, VCM=vcm, VBFNEXT=vbf_next,
+                  RZDEVICE=blocks.plate_resistor_device(DESIGN))
     blocks_log = ngspice(folder, deck("blocks.spice", folder, "blocks.sp", values))
-    ch, cx = blocks.plate_capacitances(blocks.read_table(folder / "plate_ac.dat", 7))
+    ch, cx, cxc = blocks.plate_capacitances(blocks.read_table(folder / "plate_ac.dat", 9), blocks.gm2_at_rest(folder))
+    rz, rz_ratio = blocks.plate_resistor(blocks_log)
     timing["blocks"] = time.monotonic() - clock
 
     # TRACK LOOP
     clock = time.monotonic()
-    track_log = ngspice(folder, deck("track.spice", folder, "track.sp", dict(common, SHARE=f"{ch / (ch + cx):.6f}")))
+    group = cx + ch + cxc
+    weights = {"PLATE": f"{cx / group:.6f}", "TOP": f"{(ch + cxc) / group:.6f}", "SHARE": f"{ch / group:.6f}"}
+    track_log = ngspice(folder, deck("track.spice", folder, "track.sp", dict(common, **weights)))
     body_ratio = blocks.read_lines(track_log, "poly_body_to_head", 1)[0][0]
     timing["track"] = time.monotonic() - clock
 
     # TRANSISTOR THD
     clock = time.monotonic()
-    ngspice(folder, thd_deck(folder, header, netlist, code))
-    columns = measure.read_wrdata(str(folder / "thd.dat"), ["clk", "held", "phase"])
-    transistor_thd = measure.thd_figures(columns, THD_SKIP)["thd_db"]
+    transistor_4na, transistor_4na_peak = transistor_thd(folder, "thd", header, netlist, code)
     timing["transistor_thd"] = time.monotonic() - clock
 
     # PARAMETERS
     parameters, notes = blocks.parameters(folder, blocks_log, temperature)
 
     # NOISE ESTIMATE
+    # Both xhigh_po bodies, the bias resistor's and RZ's, are behavioural resistors and silent in
+    # .noise, while their heads are plain resistors in series with them. A body's share is its heads'
+    # scaled by its resistance over a head's.
     totals = blocks.noise_contributions(track_log)
     frozen_power = totals[""] ** 2
     gm1_track_power = blocks.device_power(totals, ".xgm1.")
-    head_power = sum(value ** 2 for name, value in totals.items()
-                     if name.startswith("r.") and ".xbias.xr1." in name and not name.endswith(("_thermal", "_1overf")))
-    if not head_power > 0:
-        raise ModelError("the bias block's xhigh_po resistor makes no noise in .noise")
-    # The xhigh_po body is a behavioural resistor and silent in .noise, while its heads are plain
-    # resistors in series with it. The body's share is the heads' scaled by its resistance.
-    body_power = head_power / 2 * body_ratio
-    track_power = frozen_power - gm1_track_power + body_power
+    bias_body_power = blocks.body_power(totals, [".xbias.xr1."], body_ratio)
+    plate_body_power = blocks.body_power(totals, [".xrz_p.", ".xrz_n."], rz_ratio)
+    track_power = frozen_power - gm1_track_power + bias_body_power + plate_body_power
     parameters = parameters.replace(gamma_track=track_power / (sampler.sampled_noise_power(parameters.replace(gamma_track=1.0))))
 
     # Each cell's gm1 share comes from the closed-loop run, and the next cell's adds its own. The
@@ -173,19 +208,31 @@ def main():
     timing["model_4na"] = time.monotonic() - clock
     clock = time.monotonic()
     sweep = [model_thd(parameters, amplitude, LONG_PERIODS) for amplitude in AMPLITUDES]
+    amplitudes, sweep, limit_peak = sampler.refine_crossing(
+        lambda amplitude: model_thd(parameters, amplitude, LONG_PERIODS), AMPLITUDES, sweep, THD_LIMIT, REFINE_STEPS)
     timing["model_sweep"] = time.monotonic() - clock
-    for amplitude, thd in zip(AMPLITUDES, sweep):
-        print(f"model: {amplitude * 1e9:.0f} nA peak, THD {thd:.2f} dB")
-    limit_peak = sampler.crossing(AMPLITUDES, sweep, THD_LIMIT)
+    for amplitude, thd in zip(amplitudes, sweep):
+        print(f"model: {amplitude * 1e9:.3f} nA peak, THD {thd:.2f} dB")
     limit_rms = limit_peak / math.sqrt(2)
+    dynamic_range = 20 * math.log10(limit_rms / held_noise)
 
+    # TRANSISTOR THD AT THE LIMIT
+    clock = time.monotonic()
+    transistor_limit, transistor_limit_peak = transistor_thd(folder, "thd_limit", header, netlist, code, limit_peak)
+    timing["transistor_thd_limit"] = time.monotonic() - clock
+
+    following = parameters.next_cell()
     figures = {
         "code": code,
         "reading_pct": reading,
-        "dr_db": 20 * math.log10(limit_rms / held_noise),
-        "thd_gap_db": abs(model_4na - transistor_thd),
+        "dr_db": dynamic_range,
+        "thd_gap_db": abs(model_4na - transistor_4na),
+        "transistor_thd_at_limit_db": transistor_limit,
+        "thd_limit_gap_db": sampler.limit_gap(transistor_limit, THD_LIMIT),
         "model_thd_db": model_4na,
-        "transistor_thd_db": transistor_thd,
+        "transistor_thd_db": transistor_4na,
+        "transistor_held_peak_na": transistor_4na_peak * 1e9,
+        "transistor_limit_held_peak_na": transistor_limit_peak * 1e9,
         "model_thd_held_input_db": held_4na,
         "thd34_input_rms_na": limit_rms * 1e9,
         "thd34_input_peak_na": limit_peak * 1e9,
@@ -194,16 +241,26 @@ def main():
         "gm1_share_estimate_pa": math.sqrt(gm1_share) * 1e12,
         "gm1_share_single_pole_estimate_pa": gm2_idle * math.sqrt(gm1_single_pole) * 1e12,
         "hold_noise_estimate_pa": math.sqrt(hold_power) * 1e12,
-        "poly_body_estimate_pa": gm2_idle * math.sqrt(body_power) * 1e12,
+        "poly_body_estimate_pa": gm2_idle * math.sqrt(bias_body_power) * 1e12,
+        "rz_body_estimate_pa": gm2_idle * math.sqrt(plate_body_power) * 1e12,
         "gamma_track": parameters.gamma_track,
         "cs_ff": parameters.cs * 1e15,
         "cx_ff": parameters.cx * 1e15,
+        "cxc_ff": parameters.cxc * 1e15,
         "ch_ff": parameters.ch * 1e15,
+        "rz_mohm": parameters.rz * 1e-6,
+        "rz_body_to_head": rz_ratio,
         "i0_na": parameters.i0 * 1e9,
         "vslope_mv": parameters.vslope * 1e3,
         "ibound_na": parameters.ibound * 1e9,
         "gm2_idle_ns": gm2_idle * 1e9,
         "g2out_ns": parameters.g2out * 1e9,
+        "lag_idle_us": sampler.lag(parameters, 0.0) * 1e6,
+        "next_code": NEXT_CODE,
+        "next_i0_na": following.i0 * 1e9,
+        "next_ibound_na": following.ibound * 1e9,
+        "next_gm2_idle_ns": float(sampler.classab_slope(following, 0.0)) * 1e9,
+        "next_lag_idle_us": sampler.lag(following, 0.0) * 1e6,
         "gm1_us": parameters.gm1 * 1e6,
         "i1max_na": parameters.i1max * 1e9,
         "slew_mv_per_us": parameters.i1max / sampler.plate_capacitance(parameters) * 1e-3,
@@ -211,9 +268,12 @@ def main():
         "swing_mv": parameters.swing * 1e3,
         "charge_step_uv": sampler.charge_step(parameters, 0.0) * 1e6,
         "charge_gain_ppm": parameters.charge[1] * 1e6,
-        "switch_kohm": sampler.switch_resistance(parameters, THD_AMPLITUDE) * 1e-3,
     }
     figures.update(notes)
+    for current, tau in zip(parameters.lag_current, parameters.lag_time):
+        figures[f"lag_us_at_{current * 1e12:.0f}pa"] = tau * 1e6
+    for current, tau in zip(following.lag_current, following.lag_time):
+        figures[f"next_lag_us_at_{current * 1e12:.0f}pa"] = tau * 1e6
     figures.update({f"time_{name}_s": seconds for name, seconds in timing.items()})
     measure.print_figures(figures)
     return 0

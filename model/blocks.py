@@ -80,6 +80,17 @@ def device_power(totals, part):
     return power
 
 
+def body_power(totals, parts, ratio):
+    """Noise power of the silent bodies of xhigh_po resistors, each device's heads scaled by its body
+    over one head. The heads are plain resistors, and a run in which they make no noise fails."""
+    heads = sum(value ** 2 for name, value in totals.items()
+                if name.startswith("r.") and any(part in name for part in parts)
+                and not name.endswith(("_thermal", "_1overf")))
+    if not heads > 0:
+        raise ModelError(f"the xhigh_po heads of {', '.join(parts)} make no noise in .noise")
+    return heads / 2 * ratio
+
+
 # FITS
 
 def fit_classab(plate, push):
@@ -135,21 +146,117 @@ def output_swing(levels, current):
     return float(min(upper, lower))
 
 
-def capacitance(frequency, current, voltage=1.0):
-    """Capacitance from the imaginary part of the admittance that a current and its voltage give."""
-    return float(np.mean((current / voltage).imag / (2 * math.pi * frequency)))
+def plate_capacitances(table, gm2_response):
+    """CH, Cx and Cxc from the plate run: plate current, summing-node current, plate and top-plate
+    voltage, with gm2's own current per volt of plate (gm2_response, at the same frequencies).
 
-
-def plate_capacitances(table):
-    """CH and Cx from the plate run: plate current, summing-node current and plate voltage."""
+    The summing node sees jw CH v_c and gm2's current, so CH is what is left of its current over the
+    top plate. The drive charges Cx at the plate and CH + Cxc at the top plate."""
     frequency = table[:, 0]
+    if gm2_response.shape != frequency.shape:
+        raise ModelError("the plate run and gm2's own response differ in frequency")
+    omega = 2 * math.pi * frequency
+    drive = table[:, 1] + 1j * table[:, 2]
+    summing = table[:, 3] + 1j * table[:, 4]
     plate = table[:, 5] + 1j * table[:, 6]
-    total = capacitance(frequency, table[:, 1] + 1j * table[:, 2], plate)
-    ch = capacitance(frequency, table[:, 3] + 1j * table[:, 4], plate)
-    cx = total - ch
-    if not (0 < ch and 0 < cx):
-        raise ModelError(f"plate capacitances read CH {ch * 1e15:.1f} fF and Cx {cx * 1e15:.1f} fF")
-    return ch, cx
+    top = table[:, 7] + 1j * table[:, 8]
+    ch = float(np.mean(((summing - gm2_response * plate) / top).imag / omega))
+    # Where RZ leaves the top plate far below the plate, RZ's own spread capacitance shows, and
+    # the two lumped capacitances no longer describe it. The fit keeps the band below that.
+    inside = np.abs(top / plate) >= 0.4
+    if np.count_nonzero(inside) < 3:
+        raise ModelError("the plate run has fewer than three frequencies with the top plate above 0.4 of the plate")
+    omega, plate, top = omega[inside], plate[inside], top[inside]
+    rest = drive[inside] - 1j * omega * ch * top
+    rows = np.vstack([np.column_stack([(1j * omega * plate).real, (1j * omega * top).real]),
+                      np.column_stack([(1j * omega * plate).imag, (1j * omega * top).imag])])
+    (cx, cxc), _, rank, _ = np.linalg.lstsq(rows, np.concatenate([rest.real, rest.imag]), rcond=None)
+    if rank < 2:
+        raise ModelError("the plate run does not separate the plate from the top plate")
+    if not (0 < ch and 0 < cx and 0 <= cxc):
+        raise ModelError(f"plate capacitances read CH {ch * 1e15:.1f} fF, Cx {cx * 1e15:.1f} fF "
+                         f"and Cxc {cxc * 1e15:.1f} fF")
+    return ch, float(cx), float(cxc)
+
+
+# CLASS-AB LAG
+
+def fit_lag(frequency, response, highest=300e3):
+    """Time constant of a first-order lag, tan(lag) = w tau, fitted up to `highest`."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response)
+    if not response.real[0] > 0:
+        raise ModelError("gm2's AC transfer does not rise with its gates at the lowest frequency")
+    inside = frequency <= highest
+    if np.count_nonzero(inside) < 3:
+        raise ModelError(f"the lag fit needs three frequencies or more up to {highest / 1e3:.0f} kHz")
+    omega = 2 * math.pi * frequency[inside]
+    delay = -np.angle(response[inside])
+    if np.any(np.abs(delay) >= math.pi / 2):
+        raise ModelError("gm2 lags by 90 degrees or more below the fit's highest frequency")
+    tau = float(np.sum(omega * np.tan(delay)) / np.sum(omega ** 2))
+    if not (math.isfinite(tau) and tau > 0):
+        raise ModelError(f"gm2's lag fits a time constant of {tau:.3g} s")
+    return tau
+
+
+def lag_at(frequency, response, at):
+    """Lag in degrees at one frequency, interpolated in log frequency."""
+    degrees = -np.degrees(np.unwrap(np.angle(response)))
+    return float(np.interp(math.log(at), np.log(frequency), degrees))
+
+
+def lag_tables(folder, rows):
+    """Held currents and lag time constants of the cell's and the next cell's class-AB stage, one
+    row of `rows` (plate voltage, current, next current) and one lag file for each."""
+    if len(rows) < 2:
+        raise ModelError("the lag needs two held currents or more")
+    tables = {"cell": [], "next": []}
+    degrees = {}
+    for plate, current, next_current in rows:
+        data = read_table(os.path.join(folder, f"gm2_lag_{plate:g}.dat"), 5)
+        for name, held, columns in (("cell", current, (1, 2)), ("next", next_current, (3, 4))):
+            response = data[:, columns[0]] + 1j * data[:, columns[1]]
+            tables[name].append((abs(held), fit_lag(data[:, 0], response)))
+            for at in (100e3, 200e3):
+                degrees[f"{name}_lag_{at / 1e3:.0f}k_at_{abs(held) * 1e12:.0f}pa"] = lag_at(data[:, 0], response, at)
+    result = {}
+    for name, table in tables.items():
+        table = sorted(table)
+        current = np.array([row[0] for row in table])
+        if np.any(np.diff(current) <= 0):
+            raise ModelError(f"the {name} lag rows repeat a held current")
+        result[name] = (tuple(current), tuple(row[1] for row in table))
+    return result, degrees
+
+
+# PLATE RESISTOR
+
+def plate_resistor_device(path):
+    """Kit device and parameters of the plate resistors XRZ_p and XRZ_n of the top, which must agree."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no such file")
+    devices = {}
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split(";")[0].split()
+            if fields and fields[0].upper() in ("XRZ_P", "XRZ_N"):
+                if len(fields) < 6 or not any(field.lower().startswith("l=") for field in fields[5:]):
+                    raise ModelError(f"{path}: '{line.strip()}' gives no device with a length")
+                devices[fields[0].upper()] = " ".join(fields[4:])
+    if set(devices) != {"XRZ_P", "XRZ_N"}:
+        raise ModelError(f"{path}: the plate resistors XRZ_p and XRZ_n are not both there")
+    if devices["XRZ_P"] != devices["XRZ_N"]:
+        raise ModelError(f"{path}: XRZ_p and XRZ_n differ ({devices['XRZ_P']}, {devices['XRZ_N']})")
+    return devices["XRZ_P"]
+
+
+def plate_resistor(blocks_log):
+    """RZ and its body over one head, from the forced-current run."""
+    resistance, ratio = read_lines(blocks_log, "plate_resistor", 2)[0]
+    if not (resistance > 0 and ratio > 0):
+        raise ModelError(f"the plate resistor reads {resistance:.4g} ohm with a body {ratio:.4g} times a head")
+    return resistance, ratio
 
 
 def charge_polynomial(rows):
@@ -163,16 +270,24 @@ def charge_polynomial(rows):
     return tuple(np.polynomial.polynomial.polyfit(before, after - before, 3))
 
 
-def parameters(folder, blocks_log, temperature):
-    """Model parameters from the block runs in `folder`."""
-    transfer = read_table(os.path.join(folder, "gm2_transfer.dat"), 2)
+def classab_stage(folder, prefix):
+    """I0, 2 n UT, the bound and the output conductance of one class-AB copy, with the fit's error."""
+    transfer = read_table(os.path.join(folder, f"{prefix}_transfer.dat"), 2)
     i0, vslope, ibound, fit_error = fit_classab(transfer[:, 0], transfer[:, 1])
-
-    output_zero = read_table(os.path.join(folder, "gm2_output_0.dat"), 2)
-    output_high = read_table(os.path.join(folder, "gm2_output_0.12.dat"), 2)
+    output_zero = read_table(os.path.join(folder, f"{prefix}_output_0.dat"), 2)
+    output_high = read_table(os.path.join(folder, f"{prefix}_output_0.12.dat"), 2)
     g_zero = slope_at_zero(output_zero[:, 0], output_zero[:, 1], 0.02)
     g_high = slope_at_zero(output_high[:, 0], output_high[:, 1], 0.02)
     push_high = abs(float(np.interp(0.12, transfer[:, 0], transfer[:, 1])))
+    stage = dict(i0=i0, vslope=vslope, ibound=ibound, g2out=g_zero, g2out_slope=(g_high - g_zero) / push_high)
+    return stage, fit_error
+
+
+def parameters(folder, blocks_log, temperature):
+    """Model parameters of the cell and of the next cell from the block runs in `folder`."""
+    stage, fit_error = classab_stage(folder, "gm2")
+    next_stage, next_fit_error = classab_stage(folder, "gm2_next")
+    lags, lag_degrees = lag_tables(folder, read_lines(blocks_log, "lag_current", 3))
 
     first = read_table(os.path.join(folder, "gm1_transfer.dat"), 2)
     gm1, i1max = fit_first_stage(first[:, 0], first[:, 1])
@@ -183,23 +298,34 @@ def parameters(folder, blocks_log, temperature):
     driven = read_table(os.path.join(folder, "gm1_output_driven.dat"), 2)
     swing = output_swing(driven[:, 0], driven[:, 1])
 
-    ch, cx = plate_capacitances(read_table(os.path.join(folder, "plate_ac.dat"), 7))
+    ch, cx, cxc = plate_capacitances(read_table(os.path.join(folder, "plate_ac.dat"), 9),
+                                     gm2_at_rest(folder))
+    rz, _ = plate_resistor(blocks_log)
 
     csum = read_table(os.path.join(folder, "csum.dat"), 5)
     cs = summing_capacitance(csum)
 
     step = charge_polynomial(read_lines(blocks_log, "charge_step", 5))
 
-    dc = read_table(os.path.join(folder, "track_dc.dat"), 4)
-    current = 2 * dc[:, 0]
+    cell = Parameters(
+        cs=cs, cx=cx, ch=ch, cxc=cxc, rz=rz, gm1=gm1, i1max=i1max, r1=1 / g1out, swing=swing,
+        charge=step, temperature=temperature, lag_current=lags["cell"][0], lag_time=lags["cell"][1],
+        **stage)
+    following = cell.replace(lag_current=lags["next"][0], lag_time=lags["next"][1], **next_stage)
+    notes = {"classab_fit_error_pct": 100 * fit_error, "next_classab_fit_error_pct": 100 * next_fit_error}
+    notes.update({f"{name}_deg": value for name, value in lag_degrees.items()})
+    return cell.replace(successor=following), notes
 
-    return Parameters(
-        cs=cs, cx=cx, ch=ch, i0=i0, vslope=vslope, ibound=ibound,
-        g2out=g_zero, g2out_slope=(g_high - g_zero) / push_high,
-        gm1=gm1, i1max=i1max, r1=1 / g1out, swing=swing, charge=step,
-        table_current=current, table_sum=dc[:, 1], table_pin=dc[:, 2],
-        temperature=temperature,
-    ), {"classab_fit_error_pct": 100 * fit_error}
+
+def gm2_at_rest(folder):
+    """gm2's own current per volt of plate at zero held current, at the plate run's frequencies."""
+    plate = read_table(os.path.join(folder, "plate_ac.dat"), 9)
+    lag = read_table(os.path.join(folder, "gm2_lag_0.dat"), 5)
+    response = lag[:, 1] + 1j * lag[:, 2]
+    index = [int(np.argmin(np.abs(lag[:, 0] - value))) for value in plate[:, 0]]
+    if np.max(np.abs(lag[index, 0] / plate[:, 0] - 1)) > 1e-6:
+        raise ModelError("the lag run does not hold the plate run's frequencies")
+    return response[index]
 
 
 def summing_capacitance(table):

@@ -1,4 +1,4 @@
-Vouris model: block runs of vouris_gm1, vouris_gm2 and S2
+Vouris model: block runs of vouris_gm1, vouris_gm2, the plate resistor and S2
 .include @HEADER@
 .include @NETLIST@
 
@@ -25,7 +25,8 @@ xphases clk s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b vdd 0 vouris_phases
 * CLASS-AB STAGE BEHIND S2
 * The plates are driven through S2 from the g nodes, which hang on 1 ohm for the DC and AC runs.
 * For the charge step they hang on 100 Mohm with gm1's own output capacitance, so that g floats
-* through the clock edge as it does behind gm1.
+* through the clock edge as it does behind gm1. The plate resistors join the plates (x, the class-AB
+* gates) to the capacitors' top plates (xc) as in the top.
 vgcm gcm 0 dc 0.6
 vdiff diff 0 dc 0 ac 0
 eg_p gd_p gcm diff 0 0.5
@@ -46,9 +47,37 @@ es_n sd_n scm sdiff 0 -0.5
 vs_p sum_p sd_p dc 0
 vs_n sum_n sd_n dc 0
 vcm2 cm2o cm2i dc 0
-xgm2 vdd 0 x_p x_n x_p x_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2i vouris_gm2
+xrz_p x_p xc_p 0 @RZDEVICE@
+xrz_n x_n xc_n 0 @RZDEVICE@
+xgm2 vdd 0 x_p x_n xc_p xc_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2i vouris_gm2
 hs_p n2_p 0 vs_p 1
 hs_n n2_n 0 vs_n 1
+
+* CLASS-AB STAGE ALONE
+* Gates driven by the same difference as the plates above, capacitor plates held at the gate
+* reference and summing nodes at VCM_SUM, so the ammeters read gm2's own output current. The second
+* copy runs at the next cell's trim code, with its own IB2 and its own gate reference.
+el_p gl_p gcm diff 0 0.5
+el_n gl_n gcm diff 0 -0.5
+vl_p suml_p sd_p dc 0
+vl_n suml_n sd_n dc 0
+vcm2l cm2lo cm2li dc 0
+xgm2l vdd 0 gl_p gl_n gcm gcm suml_p suml_n vbf vbn vcm vrefgl cm2lo cm2li vouris_gm2
+vbfn vbfn 0 dc @VBFNEXT@
+vgcmn gcmn 0 dc 0.6
+en_p gn_p gcmn diff 0 0.5
+en_n gn_n gcmn diff 0 -0.5
+vn_p sumn_p sd_p dc 0
+vn_n sumn_n sd_n dc 0
+vcm2n cm2no cm2ni dc 0
+xgm2n vdd 0 gn_p gn_n gcmn gcmn sumn_p sumn_n vbfn vbn vcm vrefgn cm2no cm2ni vouris_gm2
+
+* PLATE RESISTOR ALONE
+* The kit device with the length of the top's XRZ_p, its far end at the gate reference and a forced
+* current of 1 nA, which drops 3 mV across it.
+irz 0 rza dc 1n
+xrz rza rzb 0 @RZDEVICE@
+vrzb rzb 0 dc 0.6
 
 * FIRST STAGE
 * The summing nodes are driven at VCM_SUM and the outputs held at the gate reference, so the
@@ -78,16 +107,27 @@ op
 echo "vrefg_v = $&v(vrefg)"
 echo "vcm_v = $&v(vcm)"
 set gate_ref = $&v(vrefg)
+set next_ref = $&v(vrefgn)
 set sum_ref = $&v(vcm)
 alter vgcm dc = $gate_ref
+alter vgcmn dc = $next_ref
+alter vrzb dc = $gate_ref
 alter vscm dc = $sum_ref
 alter vicm dc = $sum_ref
 alter vocm dc = $gate_ref
+
+* PLATE RESISTOR
+op
+let rz_value = (v(rza) - v(rzb))/1n
+let rz_ratio = (v(xrz.x0.t1) - v(xrz.x0.t2))/(v(rza) - v(xrz.x0.t1))
+echo "plate_resistor = $&rz_value $&rz_ratio"
 
 * CLASS-AB TRANSFER
 dc vdiff -0.4 0.4 10m
 let ipush = i(vs_p) - i(vs_n)
 wrdata gm2_transfer.dat ipush
+let ipush = i(vn_p) - i(vn_n)
+wrdata gm2_next_transfer.dat ipush
 
 * CLASS-AB OUTPUT CONDUCTANCE
 * At the plate voltage of about 4 nA and at zero.
@@ -96,8 +136,28 @@ foreach plate 0 0.12
   dc vsdiff -0.02 0.02 2m
   let ipush = i(vs_p) - i(vs_n)
   wrdata gm2_output_{$plate}.dat ipush
+  let ipush = i(vn_p) - i(vn_n)
+  wrdata gm2_next_output_{$plate}.dat ipush
 end
 alter vdiff dc = 0
+
+* CLASS-AB LAG
+* AC drive of the gates of both copies at four held currents below the bound, which the operating
+* point prints. Near the bound the stage's gain collapses and its phase no longer shows the lag.
+alter vdiff ac = 1
+foreach plate 0 0.025 0.05 0.075
+  alter vdiff dc = $plate
+  op
+  let held = i(vl_p) - i(vl_n)
+  let held_next = i(vn_p) - i(vn_n)
+  echo "lag_current = $plate $&held $&held_next"
+  ac dec 10 10k 1meg
+  let ilag = i(vl_p) - i(vl_n)
+  let ilag_next = i(vn_p) - i(vn_n)
+  wrdata gm2_lag_{$plate}.dat ilag ilag_next
+end
+alter vdiff dc = 0
+alter vdiff ac = 0
 
 * FIRST STAGE TRANSFER AND OUTPUT
 dc vidiff -0.2 0.2 2m
@@ -113,15 +173,17 @@ wrdata gm1_output_driven.dat iout
 alter vidiff dc = 0
 
 * CAPACITANCES
-* Plate and hold capacitance from the plate drive against the plate voltage, which S2 leaves below
-* the drive at slow_cold, and gm1's output capacitance from its output drive.
+* Plate, top-plate and hold capacitance from the plate drive against the plate and top-plate voltages,
+* which S2 and the plate resistors leave below the drive, and gm1's output capacitance from its output
+* drive.
 alter vdiff ac = 1
 alter vodiff ac = 0
-ac lin 5 200k 1meg
+ac dec 10 100k 1meg
 let iplate = i(vag_p) - i(vag_n)
 let isum = i(vs_p) - i(vs_n)
 let vplate = v(x_p) - v(x_n)
-wrdata plate_ac.dat iplate isum vplate
+let vtop = v(xc_p) - v(xc_n)
+wrdata plate_ac.dat iplate isum vplate vtop
 alter vdiff ac = 0
 alter vodiff ac = 1
 ac lin 5 200k 1meg

@@ -7,10 +7,13 @@ from scipy.integrate import solve_ivp
 BOLTZMANN = 1.380649e-23
 PERIOD = 100e-6           # 10 kS/s
 TRACK = 50e-6             # clock high
+HOLD = PERIOD - TRACK
+READ_BEFORE_END = 0.5e-6  # as the thd testbench reads a held value
 SOURCE_CAPACITANCE = 0.2e-12
 SOURCE_RESISTANCE = 1e9
 SHIFT_AT = 2.01e-3        # the thd testbench's 18 degree advance
 SHIFT = math.pi / 10
+TOLERANCE = dict(method="LSODA", rtol=1e-6, atol=1e-9)
 
 
 class ModelError(Exception):
@@ -22,8 +25,8 @@ class Parameters:
     """Differential quantities: a capacitance is that of one side, a current is i_p - i_n."""
 
     cs: float                  # summing node, source included
-    cx: float                  # plate to ground
-    ch: float                  # hold capacitor, plate to summing node
+    cx: float                  # plate (class-AB gates, S2, gm1's output) to ground
+    ch: float                  # hold capacitor, top plate to summing node
     i0: float                  # class-AB quiescent current of one output device
     vslope: float              # plate voltage per unit of u, 2 n UT
     ibound: float              # current bound of the class-AB stage
@@ -33,16 +36,21 @@ class Parameters:
     i1max: float               # gm1's output current limit (slew)
     r1: float                  # gm1's output resistance
     swing: float               # plate voltage beyond which gm1's output leaves saturation
+    cxc: float = 0.0           # top plate to ground
+    rz: float = 0.0            # plate resistor, plate to top plate; 0 joins the two
+    lag_current: tuple = (0.0,)   # held currents of the lag table
+    lag_time: tuple = (0.0,)      # gm2's first-order lag at each of them
     charge: tuple = (0.0,)     # S2 plate step, polynomial in the plate voltage, lowest power first
-    table_current: np.ndarray = None   # input current of a tracking cell
-    table_sum: np.ndarray = None       # its summing-node voltage
-    table_pin: np.ndarray = None       # its input pin voltage
     rsource: float = SOURCE_RESISTANCE
     temperature: float = 300.15
     gamma_track: float = 1.0   # sampled noise of the track loop over kT/C_plate
+    successor: "Parameters" = None   # the next cell at its own trim code; None for a copy of this one
 
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
+
+    def next_cell(self):
+        return self if self.successor is None else self.successor
 
 
 # CLASS-AB STAGE
@@ -50,7 +58,11 @@ class Parameters:
 def classab(p, plate):
     """Push current of gm2: I0 (exp(u) - exp(-u)) with u = plate/vslope, limited by the bound.
 
-    u is clipped at 60, far beyond the bound, so that a railed plate cannot overflow."""
+    u is clipped at 60, far beyond the bound, so that a railed plate cannot overflow. A single plate
+    voltage takes the scalar path, which the integrators call at every step."""
+    if isinstance(plate, float):
+        ideal = 2 * p.i0 * math.sinh(min(60.0, max(-60.0, plate / p.vslope)))
+        return ideal / math.sqrt(1 + (ideal / p.ibound) ** 2)
     ideal = 2 * p.i0 * np.sinh(np.clip(np.asarray(plate) / p.vslope, -60.0, 60.0))
     return ideal / np.sqrt(1 + (ideal / p.ibound) ** 2)
 
@@ -61,6 +73,25 @@ def classab_slope(p, plate, step=1e-5):
 
 def output_conductance(p, push):
     return p.g2out + p.g2out_slope * abs(push)
+
+
+def lag(p, push):
+    if len(p.lag_time) == 1:
+        return p.lag_time[0]
+    return float(np.interp(abs(push), p.lag_current, p.lag_time))
+
+
+def lags(p):
+    return max(p.lag_time) > 0
+
+
+def gate_rate(p, plate, gate):
+    """Rate of the lagged gate voltage that drives gm2. A cell without lag leaves it unused."""
+    return (plate - gate) / lag(p, classab(p, float(gate))) if lags(p) else 0.0
+
+
+def push_current(p, plate, gate):
+    return classab(p, float(gate if lags(p) else plate))
 
 
 # FIRST STAGE
@@ -74,64 +105,162 @@ def first_stage(p, summing, plate):
     return current
 
 
+# NODES
+# A cell has a plate x and a top plate c, and one or two cells share a summing node s. The node
+# vector is (s, x1, c1, x2, c2).
+
+def capacitances(summing, cells):
+    size = 1 + 2 * len(cells)
+    matrix = np.zeros((size, size))
+    matrix[0, 0] = summing
+    for index, p in enumerate(cells):
+        plate, top = 1 + 2 * index, 2 + 2 * index
+        matrix[plate, plate] += p.cx
+        matrix[top, top] += p.ch + p.cxc
+        matrix[0, 0] += p.ch
+        matrix[0, top] -= p.ch
+        matrix[top, 0] -= p.ch
+    return matrix
+
+
+def free_nodes(cells):
+    """Columns that map the free node voltages onto the node vector. With RZ = 0 the top plate is
+    the plate itself, and the two share one free voltage."""
+    columns = [np.eye(1 + 2 * len(cells))[:, 0]]
+    for index, p in enumerate(cells):
+        plate, top = np.eye(1 + 2 * len(cells))[:, [1 + 2 * index, 2 + 2 * index]].T
+        columns += [plate, top] if p.rz > 0 else [plate + top]
+    return np.array(columns).T
+
+
+def plate_resistor_current(p, plate, top):
+    return (plate - top) / p.rz if p.rz > 0 else 0.0
+
+
+def rate_matrix(cells, summing_capacitance):
+    """Maps the currents into the nodes onto dv/dt of the node vector, and charges onto voltages."""
+    columns = free_nodes(cells)
+    reduced = columns.T @ capacitances(summing_capacitance, cells) @ columns
+    return columns @ np.linalg.inv(reduced) @ columns.T
+
+
+def share_charge(cells, before, after, voltages):
+    """Node voltages once the summing-node capacitance has changed from `before` to `after` at
+    constant charge on every node, as when a switch joins a node at zero voltage or leaves it."""
+    return rate_matrix(cells, after) @ (capacitances(before, cells) @ voltages)
+
+
 # TRACK
+# The state is (s, x, c, w) with w the lagged gate voltage of gm2.
 
-def loop_matrix(p):
-    return np.array([[p.cs + p.ch, -p.ch], [-p.ch, p.cx + p.ch]])
+def track_rates(p, source):
+    nodes = rate_matrix([p], p.cs)
+
+    def rates(time, state):
+        summing, plate, top, gate = state
+        push = push_current(p, plate, gate)
+        resistor = plate_resistor_current(p, plate, top)
+        currents = np.array([
+            source(time) - summing / p.rsource + push + output_conductance(p, push) * summing,
+            first_stage(p, summing, plate) - resistor,
+            resistor,
+        ])
+        return np.append(nodes @ currents, gate_rate(p, plate, gate))
+    return rates
 
 
-def track(p, summing, plate, source, start):
-    """Both loop nodes through one track; source(t) is the input current."""
-    inverse = np.linalg.inv(loop_matrix(p))
-
-    def derivatives(time, state):
-        vs, vx = state
-        push = float(classab(p, vx)) + output_conductance(p, 0.0) * vs
-        into_sum = source(time) - vs / p.rsource + push
-        into_plate = first_stage(p, vs, vx)
-        return inverse @ np.array([into_sum, into_plate])
-
-    solution = solve_ivp(derivatives, (start, start + TRACK), [summing, plate], method="LSODA",
-                         rtol=1e-6, atol=[1e-9, 1e-9])
+def track(p, state, source, start):
+    solution = solve_ivp(track_rates(p, source), (start, start + TRACK), state, **TOLERANCE)
     if not solution.success:
         raise ModelError(f"track from {start * 1e6:.0f} us: {solution.message}")
-    return solution.y[0, -1], solution.y[1, -1]
+    return solution.y[:, -1]
 
 
 # HOLD
+# The held cell's summing node joins the next cell's, which tracks. The state is
+# (s, x, c, x_next, c_next, w, w_next): the held cell's plate floats behind S2 and follows s through
+# CH and RZ, and both class-AB stages push into s.
+
+def hold_summing_capacitance(p):
+    """Both cells' summing nodes without the source, which S1 leaves behind."""
+    return (p.cs - SOURCE_CAPACITANCE) + (p.next_cell().cs - SOURCE_CAPACITANCE)
+
+
+def hold_rates(p):
+    following = p.next_cell()
+    nodes = rate_matrix([p, following], hold_summing_capacitance(p))
+
+    def rates(time, state):
+        summing, plate, top, next_plate, next_top, gate, next_gate = state
+        push = push_current(p, plate, gate)
+        next_push = push_current(following, next_plate, next_gate)
+        resistor = plate_resistor_current(p, plate, top)
+        next_resistor = plate_resistor_current(following, next_plate, next_top)
+        currents = np.array([
+            push + output_conductance(p, push) * summing
+            + next_push + output_conductance(following, next_push) * summing,
+            -resistor,
+            resistor,
+            first_stage(following, summing, next_plate) - next_resistor,
+            next_resistor,
+        ])
+        return np.concatenate([nodes @ currents,
+                               [gate_rate(p, plate, gate), gate_rate(following, next_plate, next_gate)]])
+    return rates
+
+
+def held_current(p, state, rate):
+    """The held cell's current into the next cell, as the thd testbench's ammeter reads it: its push
+    current less what charges its own summing node and hold capacitor."""
+    summing, plate, top, gate = state[0], state[1], state[2], state[5]
+    push = push_current(p, plate, gate)
+    charging = (p.cs - SOURCE_CAPACITANCE) * rate[0] + p.ch * (rate[0] - rate[2])
+    return push + output_conductance(p, push) * summing - charging
+
 
 def charge_step(p, plate):
     return float(np.polynomial.polynomial.polyval(plate, p.charge))
 
 
-def tracking_node(p, current, table):
-    if p.table_current is None:
-        return 0.0
-    return float(np.interp(current, p.table_current, table))
+def start_hold(p, cell, next_cell):
+    """Joins the held cell (s, x, c, w) to the next cell's plates (x, c, w) once S2 has dropped its
+    charge on the plate and its top plate."""
+    summing, plate, top, gate = cell
+    step = charge_step(p, plate)
+    following = p.next_cell()
+    held = capacitances(p.cs - SOURCE_CAPACITANCE, [p]) @ [summing, plate + step, top + step]
+    tracking = capacitances(following.cs - SOURCE_CAPACITANCE, [following]) @ [0.0, next_cell[0], next_cell[1]]
+    charges = np.concatenate([[held[0] + tracking[0]], held[1:], tracking[1:]])
+    nodes = rate_matrix([p, following], hold_summing_capacitance(p)) @ charges
+    return np.concatenate([nodes, [gate, next_cell[2]]])
 
 
-def switch_resistance(p, current):
-    """Resistance of four S1 gates from a tracking cell's pin and summing node; S3 is alike."""
-    if p.table_current is None or abs(current) < 1e-12:
-        return 0.0
-    drop = tracking_node(p, current, p.table_pin) - tracking_node(p, current, p.table_sum)
-    return drop / current
+def hold(p, state, start=0.0, points=None):
+    """Integrates one hold from its joined state. Returns the final state, the held current read
+    0.5 us before the end, and, with `points`, times and held currents through the hold."""
+    rates = hold_rates(p)
+    read = start + HOLD - READ_BEFORE_END
+    times = [read] if points is None else sorted(set(np.linspace(start, start + HOLD, points)) | {read})
+    solution = solve_ivp(rates, (start, start + HOLD), state, t_eval=times, **TOLERANCE)
+    if not solution.success:
+        raise ModelError(f"hold from {start * 1e6:.0f} us: {solution.message}")
+    currents = np.array([held_current(p, column, rates(time, column))
+                         for time, column in zip(solution.t, solution.y.T)])
+    value = float(currents[list(solution.t).index(read)])
+    trace = (solution.t, currents) if points is not None else None
+    return solution.y[:, -1], value, trace
 
 
-def hold(p, summing, plate):
-    """Held current, and the summing-node and plate voltages through the hold.
-
-    S2 drops its charge on the plates. The summing node then joins the next cell's, which tracks
-    the held current, through this cell's S3 and the next cell's S1, and the plate follows it by
-    CH/(CH+Cx)."""
-    plate = plate + charge_step(p, plate)
-    share = p.ch / (p.ch + p.cx)
-    push = float(classab(p, plate))
-    for _ in range(4):
-        node = tracking_node(p, push, p.table_pin) + push * switch_resistance(p, push)
-        held_plate = plate + share * (node - summing)
-        push = float(classab(p, held_plate)) + output_conductance(p, push) * node
-    return push, node, held_plate
+def end_hold(p, state):
+    """The held cell leaves the next cell and rejoins its source at zero. The next cell holds into
+    the termination at zero, and its plate and top plate share their charge through its hold."""
+    summing, plate, top, next_plate, next_top, gate, next_gate = state
+    cell = share_charge([p], p.cs - SOURCE_CAPACITANCE, p.cs, np.array([summing, plate, top]))
+    following = p.next_cell()
+    step = charge_step(following, next_plate)
+    settled = (following.cx * (next_plate + step) + (following.ch + following.cxc) * (next_top + step)
+               - following.ch * summing) / (following.cx + following.ch + following.cxc)
+    return np.append(cell, gate), np.array([settled, settled, settled])
 
 
 # RECORDS
@@ -147,17 +276,18 @@ def record(p, amplitude, frequency=1e3, periods=30, skip=10, shift_at=SHIFT_AT, 
     def source(time):
         return amplitude * math.sin(phase(time))
 
-    summing, plate = 0.0, 0.0
+    cell = np.zeros(4)
+    next_cell = np.zeros(3)
     phases, held = [], []
     for index in range(periods):
         start = PERIOD * index + TRACK
         if held_input:
             value = source(start + TRACK)
-            summing, plate = track(p, summing, plate, lambda time: value, start)
+            cell = track(p, cell, lambda time: value, start)
         else:
-            summing, plate = track(p, summing, plate, source, start)
-        value, node, plate = hold(p, summing, plate)
-        summing = node * (1 - SOURCE_CAPACITANCE / p.cs)
+            cell = track(p, cell, source, start)
+        state, value, _ = hold(p, start_hold(p, cell, next_cell), start + TRACK)
+        cell, next_cell = end_hold(p, state)
         if index >= skip:
             phases.append(phase(start + TRACK))
             held.append(value)
@@ -190,24 +320,66 @@ def crossing(amplitudes, thd, limit):
     return 10 ** ((low + weight * (high - low)) / 20)
 
 
+def limit_gap(thd, limit):
+    """Distance of a THD from its limit in dB, a magnitude."""
+    if not math.isfinite(thd):
+        raise ModelError("the THD at the limit is not a number")
+    return abs(thd - limit)
+
+
+def refine_crossing(thd_at, amplitudes, thd, limit, steps):
+    """Halves the bracket of the first crossing `steps` times, in dB of amplitude, and returns every
+    amplitude and THD with the interpolated crossing."""
+    amplitudes = list(np.asarray(amplitudes, dtype=float))
+    thd = list(np.asarray(thd, dtype=float))
+    crossing(amplitudes, thd, limit)
+    for _ in range(steps):
+        upper = next(index for index, value in enumerate(thd) if value >= limit)
+        middle = math.sqrt(amplitudes[upper - 1] * amplitudes[upper])
+        amplitudes.insert(upper, middle)
+        thd.insert(upper, thd_at(middle))
+    return np.array(amplitudes), np.array(thd), crossing(amplitudes, thd, limit)
+
+
 # LINEAR LOOP
+# Track loop with the input as the only source, gm1 and gm2 linear and gm2 lagging by 1/(1 + s tau).
 
-def loop_polynomial(p, gm2):
-    """Denominator of the track loop, s^2 A + s CH (gm1 - gm2) + gm1 gm2, highest power first."""
-    area = p.cs * p.cx + p.ch * (p.cs + p.cx)
-    return np.array([area, p.ch * (p.gm1 - gm2), p.gm1 * gm2])
+def loop_polynomial(p, gm2, tau=0.0):
+    """Characteristic polynomial of the track loop, highest power first:
+    (1 + s tau)(s^3 RZ Cx B + s^2 A + s CH gm1) + s gm2 (gm1 RZ (CH + Cxc) - CH) + gm1 gm2, with
+    A = Cs (Cx + CH + Cxc) + CH (Cx + Cxc) and B = Cs (CH + Cxc) + CH Cxc."""
+    area = p.cs * (p.cx + p.ch + p.cxc) + p.ch * (p.cx + p.cxc)
+    volume = p.cs * (p.ch + p.cxc) + p.ch * p.cxc
+    loop = np.polymul([tau, 1.0], [p.rz * p.cx * volume, area, p.ch * p.gm1, 0.0])
+    return np.trim_zeros(np.polyadd(loop, [gm2 * (p.gm1 * p.rz * (p.ch + p.cxc) - p.ch), p.gm1 * gm2]), "f")
 
 
-def closed_loop(p, gm2, frequency):
-    """Held current over input current in track at each frequency."""
-    s = 2j * math.pi * np.asarray(frequency)
-    return p.gm1 * gm2 / np.polyval(loop_polynomial(p, gm2), s)
+def closed_loop(p, gm2, frequency, tau=0.0):
+    """Held current over input current in track at each frequency, from the node equations
+    s C v = J v + (i_in, 0, 0) with the plates joined where RZ = 0."""
+    conductance = 1 / p.rz if p.rz > 0 else 0.0
+    columns = free_nodes([p])
+    capacitance = capacitances(p.cs, [p])
+    result = []
+    for value in np.atleast_1d(frequency):
+        s = 2j * math.pi * value
+        drive = gm2 / (1 + s * tau)
+        jacobian = np.array([[0, drive, 0], [-p.gm1, -conductance, conductance], [0, conductance, -conductance]])
+        reduced = columns.T @ (s * capacitance - jacobian) @ columns
+        nodes = columns @ np.linalg.solve(reduced, columns.T @ np.array([1.0, 0.0, 0.0]))
+        result.append(drive * nodes[1])
+    return np.array(result)
 
 
 # NOISE ESTIMATE
 
+def plate_share(p):
+    """Part of a summing-node move that the plate follows once S2 is open."""
+    return p.ch / (p.ch + p.cx + p.cxc)
+
+
 def plate_capacitance(p):
-    return p.cx + p.ch * p.cs / (p.ch + p.cs)
+    return p.cx + p.cxc + p.ch * p.cs / (p.ch + p.cs)
 
 
 def sampled_noise_power(p):
@@ -224,17 +396,17 @@ def integrate(frequency, density):
 
 
 def gm1_share_power(p, frequency, input_density):
-    """Difference of two cells' gm1 input noise over gm1/(Cx + CH||Cs), in plate volts squared.
+    """Difference of two cells' gm1 input noise over gm1/(Cx + Cxc + CH||Cs), in plate volts squared.
 
     input_density is gm1's input-referred noise in V^2/Hz."""
     corner = p.gm1 / (2 * math.pi * plate_capacitance(p))
     shaped = np.asarray(input_density) / (1 + (np.asarray(frequency) / corner) ** 2)
-    share = p.ch / (p.ch + p.cx)
-    return 2 * share ** 2 * integrate(frequency, shaped)
+    return 2 * plate_share(p) ** 2 * integrate(frequency, shaped)
 
 
 def hold_noise_power(p, frequency, output_density):
-    """Noise current of gm2 in hold, read by the next cell's track loop, in A^2."""
-    gm2 = float(classab_slope(p, 0.0))
-    gain = np.abs(closed_loop(p, gm2, frequency)) ** 2
+    """Noise current of gm2 in hold, read by the next cell's track loop at zero current, in A^2."""
+    following = p.next_cell()
+    gm2 = float(classab_slope(following, 0.0))
+    gain = np.abs(closed_loop(following, gm2, frequency, lag(following, 0.0))) ** 2
     return integrate(frequency, np.asarray(output_density) * gain)

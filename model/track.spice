@@ -1,4 +1,4 @@
-Vouris model: the channel in track, its summing nodes, capacitance and sampled noise
+Vouris model: the channel in track, its summing-node capacitance and sampled noise
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/design/vouris.spice
@@ -30,10 +30,11 @@ xcore vdd 0 clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n x_p x_n cm1 cm1 
 .nodeset v(xcore.vbn)=0.45 v(xcore.vbp)={vdd-0.85} v(xcore.xbias.res_top)=0.07
 
 * FROZEN PLATE ERROR
-* What S2 freezes on a plate: its own voltage less the share CH/(CH+Cx) of the summing node, which
-* the next cell replaces in hold. Netlist elements cannot reach a node inside a subcircuit, so the
-* input pins stand for the summing nodes. S1 joins them with a pole of several megahertz.
-be frozen 0 v = v(x_p) - v(x_n) - @SHARE@*(v(in_p) - v(in_n))
+* What S2 freezes: the voltage to which the plate and the top plate settle through RZ once S2 is open,
+* (Cx v_x + (CH + Cxc) v_xc)/(Cx + CH + Cxc), less the share CH/(Cx + CH + Cxc) of the summing node,
+* which the next cell replaces in hold.
+bfrozen frozen 0 v = @PLATE@*(v(x_p) - v(x_n)) + @TOP@*(v(xcore.xc_p) - v(xcore.xc_n))
++ - @SHARE@*(v(xcore.sum_p) - v(xcore.sum_n))
 
 .control
 set num_threads=1
@@ -53,18 +54,12 @@ let head_drop = v(xcore.xbias.res_top) - v(xcore.xbias.xr1.x0.t1)
 let body_ratio = body_drop/head_drop
 echo "poly_body_to_head = $&body_ratio"
 
-* SUMMING NODES AGAINST INPUT
-dc iin -15n 15n 1n
-let sums = v(xcore.sum_p) - v(xcore.sum_n)
-let pins = v(in_p) - v(in_n)
-let plates = v(x_p) - v(x_n)
-wrdata track_dc.dat sums pins plates
-
 * SUMMING-NODE CAPACITANCE
+* The hold capacitors see the top plates, so their voltage sets the current that CH carries.
 alter @iin[acmag] = 1
 ac lin 5 200k 1meg
 let admittance = 2/(v(in_p)-v(in_n))
-let plate_ratio = (v(x_p)-v(x_n))/(v(in_p)-v(in_n))
+let plate_ratio = (v(xcore.xc_p)-v(xcore.xc_n))/(v(in_p)-v(in_n))
 wrdata csum.dat admittance plate_ratio
 
 * SAMPLED NOISE

@@ -68,9 +68,9 @@ def test_linear_cell_holds_without_distortion():
 
 def test_linear_cell_holds_the_inverted_input():
     """A factor of 2 or a swapped sign in the loop or the hold fails here."""
-    cell = linear()
-    summing, plate = sampler.track(cell, 0.0, 0.0, lambda time: 3 * NA, 0.0)
-    held, _, _ = sampler.hold(cell, summing, plate)
+    cell = linear(rz=3e6, cxc=10e-15)
+    state = sampler.track(cell, np.zeros(4), lambda time: 3 * NA, 0.0)
+    _, held, _ = sampler.hold(cell, sampler.start_hold(cell, state, np.zeros(3)), sampler.TRACK)
     assert held == pytest.approx(-3 * NA, rel=1e-3)
 
 
@@ -84,35 +84,224 @@ def test_closed_loop_is_unity_at_low_frequency():
     assert abs(sampler.closed_loop(cell, 30e-9, [1.0])[0]) == pytest.approx(1.0, rel=1e-6)
 
 
-def test_loop_polynomial_terms():
-    cell = linear()
-    area, middle, last = sampler.loop_polynomial(cell, 30e-9)
-    assert area == pytest.approx(0.5e-12 * 0.05e-12 + 0.3e-12 * 0.55e-12)
-    assert middle == pytest.approx(0.3e-12 * (1.4e-6 - 30e-9))
-    assert last == pytest.approx(1.4e-6 * 30e-9)
+def test_three_node_polynomial_terms():
+    """s^3 RZ Cx B + s^2 A + s (CH (gm1 - gm2) + gm1 gm2 RZ (CH + Cxc)) + gm1 gm2, written out."""
+    cell = linear(rz=3e6, cxc=10e-15)
+    cs, cx, ch, cxc, gm1, gm2 = 0.5e-12, 0.05e-12, 0.3e-12, 10e-15, 1.4e-6, 30e-9
+    expected = [3e6 * cx * ((cs + ch) * (ch + cxc) - ch ** 2),
+                (cs + ch) * (ch + cxc + cx) - ch ** 2,
+                ch * (gm1 - gm2) + gm1 * gm2 * 3e6 * (ch + cxc),
+                gm1 * gm2]
+    assert sampler.loop_polynomial(cell, gm2) == pytest.approx(expected, rel=1e-12)
 
 
-def test_hold_coupling_moves_held_current():
-    """A summing node that moves by 1 mV in hold moves the plate by CH/(CH+Cx) of it."""
-    cell = linear(table_current=np.array([-1e-6, 1e-6]), table_sum=np.array([1e-3, 1e-3]),
-                  table_pin=np.array([1e-3, 1e-3]))
-    held, node, plate = sampler.hold(cell, 0.0, 0.0)
-    assert node == pytest.approx(1e-3)
-    assert plate == pytest.approx(1e-3 * 0.3 / 0.35)
-    assert held == pytest.approx(sampler.classab_slope(cell, 0.0) * plate, rel=1e-4)
+def test_plate_resistor_damps_a_loop_that_gm2_would_undamp():
+    """With gm2 above gm1 the s term turns negative without RZ, and RZ above 1/gm1 turns it back."""
+    assert sampler.loop_polynomial(linear(), 2e-6)[1] < 0
+    assert sampler.loop_polynomial(linear(rz=3e6), 2e-6)[2] > 0
 
 
-def test_swapped_first_stage_is_refused():
-    drive = np.linspace(-0.1, 0.1, 51)
-    with pytest.raises(ModelError, match="invert"):
-        blocks.fit_first_stage(drive, 1.4e-6 * drive)
+def test_three_node_loop_roots_are_those_of_its_integrator():
+    """The eigenvalues of the track equations that solve_ivp integrates are the polynomial's roots."""
+    cell = linear(rz=3e6, cxc=10e-15, lag_time=(0.4e-6,), rsource=1e30)
+    rates = sampler.track_rates(cell, lambda time: 0.0)
+    step = 1e-7
+    jacobian = np.array([(rates(0.0, step * unit) - rates(0.0, -step * unit)) / (2 * step)
+                         for unit in np.eye(4)]).T
+    gm2 = float(sampler.classab_slope(cell, 0.0))
+    roots = np.roots(sampler.loop_polynomial(cell, gm2, 0.4e-6))
+    eigenvalues = np.linalg.eigvals(jacobian)
+    assert np.sort_complex(eigenvalues) == pytest.approx(np.sort_complex(roots), rel=1e-4)
 
 
-def test_first_stage_fit():
-    drive = np.linspace(-0.2, 0.2, 101)
-    gm1, limit = blocks.fit_first_stage(drive, -30e-9 * np.tanh(1.4e-6 * drive / 30e-9))
-    assert gm1 == pytest.approx(1.4e-6, rel=1e-4)
-    assert limit == pytest.approx(30e-9, rel=1e-4)
+@pytest.mark.parametrize("frequency", [1e3, 30e3, 200e3])
+def test_closed_loop_against_its_transfer(frequency):
+    """Held over input current: -gm2 (gm1 + s (gm1 RZ (CH + Cxc) - CH)) / (P(s)) in track."""
+    cell = linear(rz=3e6, cxc=10e-15)
+    gm2, tau = 30e-9, 0.4e-6
+    s = 2j * math.pi * frequency
+    numerator = -gm2 * (cell.gm1 + s * (cell.gm1 * cell.rz * (cell.ch + cell.cxc) - cell.ch))
+    expected = numerator / np.polyval(sampler.loop_polynomial(cell, gm2, tau), s)
+    assert sampler.closed_loop(cell, gm2, [frequency], tau)[0] == pytest.approx(expected, rel=1e-9)
+
+
+# CHARGE SHARING
+
+def group_charge(cell, summing, plate, top):
+    """Charge of a cell's plate and top plate, which nothing but S2 can change in hold."""
+    return cell.cx * plate + (cell.ch + cell.cxc) * top - cell.ch * summing
+
+
+def test_joining_the_next_cell_conserves_charge():
+    cell = linear(rz=3e6, cxc=10e-15)
+    held = np.array([2e-3, 0.11, 0.09, 0.1])
+    following = np.array([-0.05, -0.05, -0.05])
+    state = sampler.start_hold(cell, held, following)
+    alone = cell.cs - sampler.SOURCE_CAPACITANCE
+    before = (alone * held[0] - cell.ch * (held[2] - held[0])
+              - cell.ch * following[1])
+    after = (2 * alone * state[0] - cell.ch * (state[2] - state[0]) - cell.ch * (state[4] - state[0]))
+    assert after == pytest.approx(before, rel=1e-9)
+    assert state[1] == pytest.approx(held[1])
+    assert group_charge(cell, state[0], state[1], state[2]) == pytest.approx(
+        group_charge(cell, held[0], held[1], held[2]), rel=1e-9)
+
+
+def test_plate_and_top_plate_share_their_charge_through_the_hold():
+    """S2 opens with the plate and the top plate apart. RZ carries charge between them, none is
+    lost, and both end at the group's charge over Cx + CH + Cxc plus the summing node's share."""
+    cell = linear(rz=3e6, cxc=10e-15)
+    start = sampler.start_hold(cell, np.array([1e-3, 0.12, 0.08, 0.1]), np.zeros(3))
+    charge = group_charge(cell, start[0], start[1], start[2])
+    final, _, _ = sampler.hold(cell, start, 0.0)
+    assert group_charge(cell, final[0], final[1], final[2]) == pytest.approx(charge, rel=1e-6)
+    assert final[1] == pytest.approx(final[2], abs=1e-9)
+    settled = (charge + cell.ch * final[0]) / (cell.cx + cell.ch + cell.cxc)
+    assert final[1] == pytest.approx(settled, rel=1e-6)
+
+
+# HAND-OVER
+
+def corner_cell(**changes):
+    """Parameters of the tt block runs of the plate-resistor circuit, at code 5 with a code-1 next cell."""
+    values = dict(cs=523e-15, cx=46e-15, ch=300e-15, cxc=12e-15, rz=3.03e6, i0=0.71e-9, vslope=0.0353,
+                  ibound=12.3e-9, g2out=-0.34e-9, g2out_slope=0.0, gm1=1.27e-6, i1max=32e-9, r1=0.51e9,
+                  swing=0.7, lag_current=(0.0, 5e-9), lag_time=(0.55e-6, 0.36e-6), charge=(2.4e-6, 8e-4))
+    values.update(changes)
+    cell = Parameters(**values)
+    following = cell.replace(i0=0.31e-9, lag_current=(0.0, 2.2e-9), lag_time=(1.04e-6, 0.84e-6))
+    return cell.replace(successor=following)
+
+
+def hold_swing(cell, current):
+    """Held current at the read, and its swing over the last 10 us of a hold after tracking `current`."""
+    state = sampler.track(cell, np.zeros(4), lambda time: current, 0.0)
+    _, held, (times, trace) = sampler.hold(cell, sampler.start_hold(cell, state, np.zeros(3)),
+                                           sampler.TRACK, points=201)
+    tail = trace[times >= sampler.PERIOD - 10e-6]
+    return held, tail.max() - tail.min()
+
+
+def test_held_cell_rings_without_rz_and_with_a_weak_gm1():
+    """The hand-over instability: the held cell's class-AB stage pushes what its floating plate
+    follows from the shared summing node, which a weak next-cell loop cannot hold."""
+    cell = corner_cell(rz=0.0, gm1=0.3e-6)
+    cell = cell.replace(successor=cell.successor.replace(rz=0.0, gm1=0.3e-6))
+    _, swing = hold_swing(cell, 8 * NA)
+    assert swing > 1 * NA
+
+
+def test_held_cell_is_still_with_the_circuit_as_built():
+    held, swing = hold_swing(corner_cell(), 8 * NA)
+    assert swing < 1e-3 * NA
+    assert held == pytest.approx(-8 * NA, rel=0.02)
+
+
+# CLASS-AB LAG
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.4e-6, 1.0e-6])
+def test_lag_fit_of_a_first_order_response(tau):
+    frequency = 10e3 * 10 ** (np.arange(21) / 10)
+    response = 40e-9 / (1 + 2j * math.pi * frequency * tau)
+    assert blocks.fit_lag(frequency, response) == pytest.approx(tau, rel=1e-9)
+    assert blocks.lag_at(frequency, response, 100e3) == pytest.approx(
+        math.degrees(math.atan(2 * math.pi * 100e3 * tau)), abs=0.3)
+
+
+def test_lag_fit_refuses_an_inverted_stage():
+    frequency = 10e3 * 10 ** (np.arange(21) / 10)
+    with pytest.raises(ModelError, match="does not rise"):
+        blocks.fit_lag(frequency, -40e-9 / (1 + 2j * math.pi * frequency * 0.4e-6))
+
+
+def test_lag_fit_refuses_a_lead():
+    frequency = 10e3 * 10 ** (np.arange(21) / 10)
+    with pytest.raises(ModelError, match="time constant"):
+        blocks.fit_lag(frequency, 40e-9 * (1 + 2j * math.pi * frequency * 0.4e-6))
+
+
+def test_lag_tables_sort_by_held_current():
+    tables, _ = blocks.lag_tables(CASES, [(0.025, -3e-9, 1e-9), (0.0, 1e-18, 1e-18)])
+    assert tables["cell"][0] == pytest.approx((1e-18, 3e-9))
+    assert tables["cell"][1] == pytest.approx((0.4e-6, 0.2e-6), rel=1e-9)
+    assert tables["next"][1] == pytest.approx((0.4e-6, 0.8e-6), rel=1e-9)
+
+
+def test_lag_with_one_held_current_fails():
+    rows = blocks.read_lines(case("lag_one_row.log").read_text(), "lag_current", 3)
+    with pytest.raises(ModelError, match="two held currents"):
+        blocks.lag_tables(CASES, rows)
+
+
+def test_garbled_lag_file_fails():
+    with pytest.raises(ModelError, match="columns"):
+        blocks.lag_tables(CASES, [(0.0, 1e-18, 1e-18), (0.05, 2e-9, 1e-9)])
+
+
+def test_missing_lag_file_fails():
+    with pytest.raises(ModelError, match="no such file"):
+        blocks.lag_tables(CASES, [(0.0, 1e-18, 1e-18), (0.1, 4e-9, 2e-9)])
+
+
+def test_lag_between_held_currents():
+    cell = linear(lag_current=(0.0, 4e-9), lag_time=(0.6e-6, 0.4e-6))
+    assert sampler.lag(cell, -2e-9) == pytest.approx(0.5e-6)
+    assert sampler.lag(cell, 9e-9) == pytest.approx(0.4e-6)
+
+
+# PLATES
+
+def plate_run(ch, cx, cxc, rz, gm2):
+    """Plate run of a known network: the plate at 1 V, the top plate behind RZ, gm2 from the plate."""
+    frequency = 100e3 * 10 ** (np.arange(11) / 10)
+    omega = 2 * math.pi * frequency
+    top = (1 / rz) / (1 / rz + 1j * omega * (ch + cxc))
+    response = gm2 / (1 + 1j * omega * 0.4e-6)
+    drive = 1j * omega * cx + 1j * omega * (ch + cxc) * top
+    summing = 1j * omega * ch * top + response
+    columns = [frequency]
+    for value in (drive, summing, np.ones_like(top), top):
+        columns += [value.real, value.imag]
+    return np.column_stack(columns), response
+
+
+def test_plate_capacitances_of_a_known_network():
+    table, response = plate_run(300e-15, 46e-15, 12e-15, 3e6, 40e-9)
+    ch, cx, cxc = blocks.plate_capacitances(table, response)
+    assert (ch, cx, cxc) == pytest.approx((300e-15, 46e-15, 12e-15), rel=1e-6)
+
+
+def test_plate_capacitances_refuse_a_swapped_current():
+    table, response = plate_run(300e-15, 46e-15, 12e-15, 3e6, 40e-9)
+    table[:, 1:3] *= -1
+    with pytest.raises(ModelError, match="plate capacitances"):
+        blocks.plate_capacitances(table, response)
+
+
+def test_plate_resistor_device_from_the_top():
+    assert blocks.plate_resistor_device(case("top_resistors.spice")) == "sky130_fd_pr__res_xhigh_po_0p35 l=411"
+
+
+@pytest.mark.parametrize("name", ["top_one_resistor.spice", "top_no_length.spice", "top_unequal_resistors.spice"])
+def test_plate_resistor_device_garbled_fails(name):
+    with pytest.raises(ModelError):
+        blocks.plate_resistor_device(case(name))
+
+
+def test_plate_resistor_device_missing_top_fails(tmp_path):
+    with pytest.raises(ModelError, match="no such file"):
+        blocks.plate_resistor_device(tmp_path / "vouris.spice")
+
+
+@pytest.mark.parametrize("name", ["plate_resistor_negative.log", "plate_resistor_cut.log"])
+def test_garbled_plate_resistor_reading_fails(name):
+    with pytest.raises(ModelError):
+        blocks.plate_resistor(case(name).read_text())
+
+
+def test_missing_plate_resistor_reading_fails():
+    with pytest.raises(ModelError, match="no 'plate_resistor ='"):
+        blocks.plate_resistor("corner = tt\n")
 
 
 # NOISE
@@ -152,6 +341,20 @@ def test_noise_log_contributions():
     assert totals[""] == pytest.approx(9e-4)
     assert blocks.device_power(totals, ".xgm1.") == pytest.approx(3e-4 ** 2 + 4e-4 ** 2)
     assert blocks.device_power(totals, ".xbias.xr1.") == pytest.approx(1e-8 ** 2)
+
+
+def test_plate_resistor_body_from_its_heads():
+    """Four heads of 3e-7 and 4e-7 V rms, scaled by a body of 1000 heads, counted per resistor."""
+    totals = blocks.noise_contributions(case("noise.log").read_text())
+    heads = 2 * (3e-7) ** 2 + 2 * (4e-7) ** 2
+    assert blocks.body_power(totals, [".xrz_p.", ".xrz_n."], 1000.0) == pytest.approx(heads / 2 * 1000.0)
+    assert blocks.body_power(totals, [".xbias.xr1."], 1000.0) == pytest.approx((1e-8) ** 2 / 2 * 1000.0)
+
+
+def test_silent_heads_fail():
+    totals = blocks.noise_contributions(case("noise_silent_heads.log").read_text())
+    with pytest.raises(ModelError, match="make no noise"):
+        blocks.body_power(totals, [".xrz_p.", ".xrz_n."], 1000.0)
 
 
 def test_noise_log_without_total_fails():
@@ -201,6 +404,29 @@ def test_crossing_interpolates_in_db():
 def test_crossing_never_reached_fails():
     with pytest.raises(ModelError, match="stays below"):
         sampler.crossing(np.array([1, 2]) * NA, np.array([-50.0, -40.0]), -34.0)
+
+
+def test_refined_crossing_on_a_steep_knee():
+    """THD rising as the square of the excess over 7 nA reaches -34 dB at 8.8 nA, which the coarse
+    grid misses by more than the halvings do."""
+    def thd(amplitude):
+        return -40.0 + 6.0 * (max(amplitude - 7 * NA, 0.0) / (1.8 * NA)) ** 2
+
+    grid = np.array([1, 2, 4, 6, 7, 8, 9, 10, 12]) * NA
+    coarse = sampler.crossing(grid, [thd(value) for value in grid], -34.0)
+    _, _, fine = sampler.refine_crossing(thd, grid, [thd(value) for value in grid], -34.0, 6)
+    assert abs(coarse - 8.8 * NA) > 0.05 * NA
+    assert fine == pytest.approx(8.8 * NA, abs=0.01 * NA)
+
+
+@pytest.mark.parametrize("thd, gap", [(-31.5, 2.5), (-37.0, 3.0), (-34.0, 0.0)])
+def test_limit_gap_is_a_magnitude(thd, gap):
+    assert sampler.limit_gap(thd, -34.0) == pytest.approx(gap)
+
+
+def test_limit_gap_of_nothing_fails():
+    with pytest.raises(ModelError):
+        sampler.limit_gap(float("nan"), -34.0)
 
 
 def test_crossing_reached_at_first_point_fails():

@@ -10,6 +10,7 @@ CASES = pathlib.Path(__file__).resolve().parent
 I0 = 0.3e-9
 VSLOPE = 0.08
 BOUND = 20e-9
+LAG = 0.4e-6
 
 
 def table(name, header, rows):
@@ -49,7 +50,37 @@ def main():
         "onoise_total.m.xcore.xgm1.xmi_n.msky130_fd_pr__nfet_01v8 = 4.0e-04\n"
         "onoise_total.m.xcore.xgm2.x10.msky130_fd_pr__nfet_01v8 = 5.0e-04\n"
         "onoise_total_r.xcore.xbias.xr1.x0.rend1 = 1.0e-08\n"
-        "onoise_total_r.xcore.xbias.xr1.x0.rend1_thermal = 1.0e-08\n")
+        "onoise_total_r.xcore.xbias.xr1.x0.rend1_thermal = 1.0e-08\n"
+        "onoise_total_r.xcore.xrz_p.x0.rend1 = 3.0e-07\n"
+        "onoise_total_r.xcore.xrz_p.x0.rend2 = 3.0e-07\n"
+        "onoise_total_r.xcore.xrz_n.x0.rend1 = 4.0e-07\n"
+        "onoise_total_r.xcore.xrz_n.x0.rend2 = 4.0e-07\n"
+        "onoise_total_r.xcore.xrz_n.x0.rend2_thermal = 4.0e-07\n")
+    (CASES / "noise_silent_heads.log").write_text(
+        "onoise_total = 9.0e-04\n"
+        "onoise_total_r.xcore.xrz_p.x0.rend1 = 0.0e+00\n"
+        "onoise_total_r.xcore.xrz_n.x0.rend1 = 0.0e+00\n")
+
+    # PLATE RESISTOR AND LAG
+    (CASES / "plate_resistor_negative.log").write_text("plate_resistor = -3.0E+06 27000\n")
+    (CASES / "plate_resistor_cut.log").write_text("plate_resistor = 3.0E+06\n")
+    (CASES / "lag_one_row.log").write_text("lag_current = 0 1e-18 1e-18\n")
+    top = ("XRZ_p x_p xc_p vss sky130_fd_pr__res_xhigh_po_0p35 l=411 ; 3 Mohm\n"
+           "XRZ_n x_n xc_n vss sky130_fd_pr__res_xhigh_po_0p35 l=411\n")
+    (CASES / "top_resistors.spice").write_text(".subckt vouris_open a b\n" + top + ".ends\n")
+    (CASES / "top_one_resistor.spice").write_text(top.splitlines()[0] + "\n")
+    (CASES / "top_no_length.spice").write_text(top.replace("l=411", "w=0.35"))
+    (CASES / "top_unequal_resistors.spice").write_text(top.replace("l=411\n", "l=300\n"))
+    frequency = 10e3 * 10 ** (np.arange(21) / 10)
+    response = 40e-9 / (1 + 2j * np.pi * frequency * LAG)
+    rows = [(float(f), float(r.real), float(r.imag), float(r.real), float(r.imag)) for f, r in zip(frequency, response)]
+    table("gm2_lag_0.dat", ["frequency", "ilag", "ilag", "ilag_next", "ilag_next"], rows)
+    table("gm2_lag_0.05.dat", ["frequency", "ilag", "ilag"], [row[:3] for row in rows])
+    faster = 60e-9 / (1 + 2j * np.pi * frequency * LAG / 2)
+    slower = 30e-9 / (1 + 2j * np.pi * frequency * LAG * 2)
+    table("gm2_lag_0.025.dat", ["frequency", "ilag", "ilag", "ilag_next", "ilag_next"],
+          [(float(f), float(a.real), float(a.imag), float(b.real), float(b.imag))
+           for f, a, b in zip(frequency, faster, slower)])
 
 
 if __name__ == "__main__":

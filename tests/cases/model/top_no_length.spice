@@ -1,0 +1,2 @@
+XRZ_p x_p xc_p vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 ; 3 Mohm
+XRZ_n x_n xc_n vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35
