@@ -73,19 +73,11 @@ def ngspice(folder, path):
 def thd_deck(folder, name, header, netlist, code, amplitude=None):
     """The thd testbench's own circuit at the trim code, written by the trim testbench's deck writer,
     and at `amplitude` (peak, differential) set on the same .param line as the code."""
+    settings = None if amplitude is None else {"amplitude": f"{amplitude:.6g}"}
     try:
-        text = trim_bench.deck(str(ROOT / "benches" / "thd.spice"), code, header, netlist)
+        text = trim_bench.deck(str(ROOT / "benches" / "thd.spice"), code, header, netlist, settings)
     except trim_bench.BenchError as error:
         raise ModelError(str(error)) from error
-    if amplitude is not None:
-        lines = text.splitlines()
-        count = 0
-        for index, line in enumerate(lines):
-            if re.match(r"^\.param\b.*\bcode=", line, re.I):
-                lines[index], count = re.subn(r"\bamplitude=\S+", f"amplitude={amplitude:.6g}", line)
-        if count != 1:
-            raise ModelError("the thd testbench sets no amplitude on the .param line of its code")
-        text = "\n".join(lines) + "\n"
     path = folder / name
     path.write_text(text)
     return path

@@ -30,23 +30,30 @@ def environment(name):
     return value
 
 
-def deck(source, code, header, netlist):
+def deck(source, code, header, netlist, settings=None):
     """A deck to run in the run folder: the source's title, the corner's header and the cells, then the
-    source's own lines with the trim code set and its includes made absolute."""
+    source's own lines with the trim code, and any other parameter in settings, set on the code's .param
+    line, and its includes made absolute."""
+    values = {"code": code, **(settings or {})}
     with open(source) as handle:
         title, *body = handle.read().splitlines()
     lines = [title, f".include {header}", f".include {netlist}"]
-    coded = False
+    found = set()
     for line in body:
         include = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
         if include and not os.path.isabs(include.group(1)):
             line = f".include {os.path.join(ROOT, include.group(1))}"
         elif re.match(r"^\.param\b.*\bcode=", line, re.I):
-            line, count = re.subn(r"\bcode=\S+", f"code={code}", line)
-            coded = count == 1
+            for name, value in values.items():
+                line, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", line)
+                if count == 1:
+                    found.add(name)
         lines.append(line)
-    if not coded:
+    if "code" not in found:
         raise BenchError(f"{source} sets no trim code on a .param line")
+    missing = sorted(set(values) - found)
+    if missing:
+        raise BenchError(f"{source} sets no {', '.join(missing)} on the .param line of its code")
     return "\n".join(lines) + "\n"
 
 
