@@ -18,6 +18,13 @@ xgm2 vdd vss xg_p xg_n xc_p xc_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2h vouris_
 XRZ_p x_p xc_p vss sky130_fd_pr__res_xhigh_po_0p35 l=411 ; 3 Mohm; 2.5 Mohm left 44.6 degrees at 13 nA held at fast_hot, extracted
 XRZ_n x_n xc_n vss sky130_fd_pr__res_xhigh_po_0p35 l=411
 
+* PLATE RESISTOR CLAMP
+* The kit's xhigh_po body turns negative some kilovolts across it, and a Newton step can park the top
+* plate on that branch, which nothing else ties to a junction. A small junction from vss to each top plate
+* bounds it to the normal solution. In operation it is reverse-biased by the plate voltage.
+XDZ_p vss xc_p sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+XDZ_n vss xc_n sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
+
 * SAMPLING SWITCHES
 * S1 and S3 are four low-threshold gates each, because a held cell's current flows through its own S3
 * and the next cell's S1, and their resistance moves its summing node and so its held current. S2, S4
