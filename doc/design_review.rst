@@ -299,8 +299,8 @@ Review of the landed channel
 
 The channel of 3aee7a9 was run above full scale and against the way a part is trimmed and powered.
 Each case below was seen in a testbench run on a copy. W1, W7, W9 and W10 are fixed in this
-revision, with the overload hold of W1's ringing row still open; W2 is partly fixed; W3 to W6 and W8 are
-the next piece of work. Every open item stands in signoff/pending.
+revision, with the overload hold of W1's ringing row still open; W2 is built with its row open; W3 to W6
+and W8 are the next piece of work. Every open item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -330,12 +330,14 @@ the next piece of work. Every open item stands in signoff/pending.
      - The model put the -34 dB input at 21.7 to 32.3 nA, where the transistors read -20.5 to
        -29.2 dB, so dr_db described the model and not the circuit.
      - False pass (dynamic_range)
-     - Partly fixed. The lower bound moves the transistor -34 dB input to about 9 to 15 nA
-       (``make thd-curve``). The model's next-cell loop with the plate resistors and the
-       transistor record at the model's own -34 dB input are not built in this revision, so the
-       model still describes the circuit without the plate resistors.
-     - The transistor THD curve of ``make thd-curve`` (doc/results/thd_amplitude.csv);
-       thd_limit_confirm stands in signoff/pending as not built.
+     - The lower bound moves the transistor -34 dB input to about 9 to 15 nA (``make thd-curve``).
+       The model now carries the plate resistors, the class-AB stage's lag and the next cell's loop
+       loaded by the held cell, and runs a second transistor record at its own -34 dB input. That
+       record still reads 3.7 to 6.4 dB from -34 dB, because the model's class-AB law keeps its
+       slope closer to the bound than the transistors do.
+     - model.thd_limit_gap_db (row thd_limit_confirm), every corner, standing in signoff/pending
+       with its attempts; the transistor THD curve of ``make thd-curve``
+       (doc/results/thd_amplitude.csv).
    * - W3
      - The trim reading is taken at each corner's own temperature and supply, not at the tester's.
      - Costs margin
@@ -452,3 +454,115 @@ runaway), which is not fixed in this revision.
        and 7, held currents from 0 to 9.8 nA) showed no peaking of the transfer below 3 MHz. A
        local oscillation would show in the transient rows.
      - hold_ringing, function, overload_recovery and powerup_with_signal, every corner.
+
+Review of the plate-resistor and overload clamps
+------------------------------------------------
+
+Two additions were reviewed once before either was committed, by a reviewer who had only the
+specification, the plan and a note of the change, and who worked by hand and with small scripts,
+with no simulation of the channel. Change A put two anti-parallel diode-connected nfets (W = 0.42 um,
+L = 1 um) across each plate resistor, against the runaway of the xhigh_po body (failure note on the
+plate resistor runaway). Change B put two anti-parallel diode-connected low-threshold nfets (W = 2 um,
+L = 0.5 um) between the summing nodes, against the hold after a 40 nA track (failure note on the
+overload hold). We built the reviewer's simpler form of A, one junction diode from vss to each top
+plate, and did not build B. The figures in the last column come from runs on copies with vouris_gm2
+extracted and the other blocks as schematics (signoff sim, 2026-12-23), unless a clean-clone run is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 33 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - A diode pair alone cannot remove the body's negative branch, whose current has a pole; a
+       plate parked just beyond it would carry almost no current and show nothing. The junctions
+       that the devices add to the top plate are what bound it, and the kit's subcircuit has none
+       unless the instance gives its areas.
+     - False pass
+     - A junction diode (sky130_fd_pr__diode_pw2nd_05v5, 0.45 um square) from vss to each top
+       plate, which bounds the plate to the supplies and the junction's breakdown. The printed
+       voltage across each plate resistor that the reviewer asked of every whole-channel
+       testbench is not built (pending rz_voltage_guard).
+     - thd at slow_cold and code 7, the testbench that ran away: -40.9 dB. The two offset
+       samples of other draws that the runaway had broken (seed 3 sample 30010, 43 uA; seed 2
+       sample 20014, 20 % held gain error) read 13.9 and 11.7 pA with the diode.
+   * - K2
+     - The kit's libs.ref model of the 0.35 um xhigh_po gives 2.35 Mohm for 411 um, not 3 Mohm.
+     - Minor
+     - No change. The testbenches use the kit's combined continuous models, whose xhigh_po reads
+       3.03 Mohm at tt in the model's block run (doc/model.md, parameters). The loaded margin is
+       measured on what is built.
+     - loaded_margin_range, every corner.
+   * - K3
+     - The diode pair conducts in normal operation.
+     - Minor
+     - Not applicable to the built diode, which is reverse-biased by the plate.
+     - function and trim rows.
+   * - K4
+     - Junction leakage on the held island at 70 C.
+     - Minor
+     - One 0.2 um2 junction per island, a few femtoamperes at 70 C.
+     - function at fast_hot: droop 7.9 pA over the hold, error 0.72 %.
+   * - K5
+     - Added capacitance on x and the top plate.
+     - Minor
+     - About 0.2 fF on the top plate.
+     - loaded_margin_range: 52.1 degrees at slow_cold and 48.3 at fast_hot, as before.
+   * - K6
+     - One diode from vss to each top plate does the same job with one junction and no device on x.
+     - Minor
+     - Built. The kit's diode has no mismatch parameters, so the mismatch samples of every other
+       device are drawn as before. The diode pair's mismatched devices shifted those draws, and
+       the new draws held 954 pA at fast_hot in one sample from the CMFB1 output window (failure
+       note on the gm1 output window, pending cmfb1_window).
+     - offset and held_gain, 30 samples, every corner, and the runs with seeds 2 and 3 at tt and
+       fast_hot (worst 82.9 pA, 1.77 %).
+   * - K7
+     - B does not meet hold_ringing: 2.0 % at slow_cold and 1.9 % at fast_hot against 1 %.
+     - Blocks a row
+     - B not built. The remaining swing is the next cell's settling at code 1 seen through the
+       hold coupling, which a clamp that is off in operation cannot reach.
+     - hold_ringing, standing in signoff/pending with its attempts.
+   * - K8
+     - overload_recovery does not change with B (3 periods at slow_cold).
+     - Blocks a row
+     - B not built. The row stands in signoff/pending with its attempts (failure note on the
+       overload hold).
+     - overload_recovery, every corner.
+   * - K9
+     - B must stay off in normal operation.
+     - Minor
+     - B not built.
+     - None needed.
+   * - K10
+     - B's effect on offset, noise, THD and gain error.
+     - Minor
+     - B not built. A copy with A's diode pair and B read an offset of 78.3 pA at fast_hot and a
+       held gain error of 99 % in one sample at slow_cold, on draws that the added devices had
+       shifted; that sample was not analysed.
+     - None needed.
+   * - K11
+     - B's capacitance and leakage on the summing node.
+     - Minor
+     - B not built.
+     - None needed.
+   * - K12
+     - B's clamp voltage in overload at the corners.
+     - Minor
+     - B not built.
+     - None needed.
+   * - K13
+     - The model has no clamp above the bound.
+     - Minor
+     - B not built.
+     - None needed.
+   * - K14
+     - Start-up and supply current.
+     - Minor
+     - The diode adds no direct current path and no operating point.
+     - startup, powerup_with_signal and quiescent_current, every corner.

@@ -9,3 +9,5 @@ Not fixed. The output branch current must stay between the fixed sinks and the f
 - CMFB1 tails on the local diode (5 nA each) with four L=10 sinks a side: negative margin.
 - Twelve sinks a side and one fixed unit, at L=10 or at L=4 with cascoded feed units: below 45 degrees at one corner or more.
 - Eight L=10 sinks and two fixed units kept 75 degrees but left the window as it was, and sample 27 then held 1384 pA.
+
+The window still shows in the circuit with the plate resistors. A copy with four more mismatched devices (two diode-connected nfets across each plate resistor, which shift the kit's draws for every later device) held 954 pA at fast_hot and 264 pA at tt, both in sample 11. In that sample at fast_hot, g sat at 1.14 V against 0.52 V in sample 1, with CMFB1's control 21 mV above its value in sample 1. Four other sets of 30 draws of the committed circuit (`signoff sim signoff/vouris.toml offset --seed 2` and `--seed 3` at tt and fast_hot, 2026-12-23) stayed within 83 pA and a held gain error of 1.8 %. The failure is rare, but the committed samples do not cover it, and it stands in signoff/pending (cmfb1_window).
