@@ -45,38 +45,38 @@ save @m.xdut.xcore.xgm1.xmq_n1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm1.
 * drawn by layout/vouris_gm2.py. tools/headroom.py checks each one against its schematic device in
 * the run's netlist and stops if the layout has renumbered them.
 * follower sources, followers and feedback (XMPF, XMF3, XMFF)
-save @m.xdut.xcore.xgm2.x65.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x65.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x31.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x31.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x39.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x39.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x21.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x21.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x33.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x33.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x77.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x77.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x40.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x40.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x42.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x42.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x44.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x44.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x18.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x18.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x30.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x30.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x7.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x7.msky130_fd_pr__nfet_01v8[vdsat]
 * current bounds (XML)
-save @m.xdut.xcore.xgm2.x32.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x32.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x76.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x76.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x54.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x54.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x52.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x52.msky130_fd_pr__nfet_01v8[vdsat]
 * output devices and their copies (XMOA, XMOB)
-save @m.xdut.xcore.xgm2.x16.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x16.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x22.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x22.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x63.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x63.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x34.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x34.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x17.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x17.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x46.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x46.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x72.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x72.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x24.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x24.msky130_fd_pr__nfet_01v8[vdsat]
 * push diodes and mirrors (XMPD, XMPM)
-save @m.xdut.xcore.xgm2.x59.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x59.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x28.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x28.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x2.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x7.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x41.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x41.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x35.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x35.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x10.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x10.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x76.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x76.msky130_fd_pr__pfet_01v8[vdsat]
 * CMFB2 tails, pair and load (XMCT, XMCS, XMCR, XMCD)
-save @m.xdut.xcore.xgm2.x35.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x35.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x70.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x70.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x50.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x50.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x11.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x11.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x68.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x68.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x19.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x19.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x3.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x3.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x9.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x9.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x25.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x25.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x47.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x47.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x66.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x66.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x15.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x15.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x5.msky130_fd_pr__pfet_01v8[vdsat]
 * CMFB2 push and sink (XMCP, XMCN)
-save @m.xdut.xcore.xgm2.x15.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x15.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x66.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x66.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x10.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x10.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xcore.xgm2.x40.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x40.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x4.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x71.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm2.x71.msky130_fd_pr__pfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x67.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x67.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xcore.xgm2.x8.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm2.x8.msky130_fd_pr__nfet_01v8[vdsat]
 
 * HELD CURRENT AND TEMPERATURE
 save i(vm_p) i(vm_n) v(temperature)
