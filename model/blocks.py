@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 import measure
-from sampler import ModelError, Parameters
+from sampler import ModelError, Parameters, Transfer, classab_law
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -93,21 +93,71 @@ def body_power(totals, parts, ratio):
 
 # FITS
 
-def fit_classab(plate, push):
-    """I0, 2 n UT and the bound of the class-AB law against the plate voltage."""
-    def residual(values):
-        i0, vslope, ibound = np.exp(values)
-        ideal = 2 * i0 * np.sinh(plate / vslope)
-        model = ideal / np.sqrt(1 + (ideal / ibound) ** 2)
-        return (model - push) / (np.abs(push) + 0.2e-9)
+KNEE_BAND = (0.5, 0.95)   # the class-AB knee, as shares of the current at the end of the sweep
+CURRENT_FLOOR = 0.2e-9    # added to the local current in the fit's relative error
 
-    start = np.log([0.25e-9, 0.07, 25e-9])
-    result = least_squares(residual, start)
-    if not result.success:
-        raise ModelError(f"class-AB fit failed: {result.message}")
-    i0, vslope, ibound = np.exp(result.x)
-    worst = float(np.max(np.abs(residual(result.x))))
-    return i0, vslope, ibound, worst
+
+def knee_points(plate, push):
+    share = np.abs(push) / np.max(np.abs(push))
+    return (plate > 0) & (share >= KNEE_BAND[0]) & (share <= KNEE_BAND[1])
+
+
+def transfer_slope(plate, push):
+    slope = np.gradient(push, plate)
+    if np.any(slope[plate > 0] <= 0):
+        raise ModelError("the class-AB transfer does not rise with the plate voltage")
+    return slope
+
+
+def slope_at_current(law, top, current):
+    """Slope of the law where it carries `current`, from a dense grid of plate voltages up to `top`."""
+    grid = np.linspace(0.0, top, 4001)
+    values = classab_law(grid, **law)
+    return np.interp(current, values, np.gradient(values, grid))
+
+
+def fit_classab(plate, push):
+    """I0, 2 n UT, the bound, the order of its knee and the bound's creep per volt of plate, fitted to
+    the transfer. The current is fitted over the whole sweep. The slope is fitted at equal current
+    on the rising half up to the top of the knee band, because the loop gain at a given held current
+    is what sets the tracking error near the bound.
+
+    Returns the law and its worst errors: over the sweep, and in the knee band for the current and for
+    the slope at equal current."""
+    slope = transfer_slope(plate, push)
+    rising = plate > 0
+    held = np.linspace(0.02, KNEE_BAND[1], 60) * np.max(np.abs(push))
+    held_slope = np.interp(held, push[rising], slope[rising])
+    knee = knee_points(plate, push)
+    top = float(np.max(plate))
+
+    def law(values):
+        i0, vslope, ibound, order, creep = np.exp(values)
+        return dict(i0=i0, vslope=vslope, ibound=ibound, knee=order, creep=creep)
+
+    def residual(values):
+        current = (classab_law(plate, **law(values)) - push) / (np.abs(push) + CURRENT_FLOOR)
+        fitted = slope_at_current(law(values), top, held)
+        return np.concatenate([current, np.log(np.maximum(fitted, 1e-15) / held_slope)])
+
+    # The fit has shallow minima on either side of a sharp knee, so it starts from several orders.
+    lower = np.log([1e-12, 1e-3, 1e-10, 0.3, 1e-6])
+    upper = np.log([1e-7, 1.0, 1e-6, 30.0, 10.0])
+    best = None
+    for order in (1.0, 2.0, 4.0, 8.0):
+        result = least_squares(residual, np.log([0.5e-9, 0.04, 12e-9, order, 0.05]), bounds=(lower, upper))
+        if best is None or result.cost < best.cost:
+            best = result
+    if not best.success:
+        raise ModelError(f"class-AB fit failed: {best.message}")
+    fitted = law(best.x)
+    model = classab_law(plate, **fitted)
+    errors = {
+        "worst": float(np.max(np.abs(model - push) / (np.abs(push) + CURRENT_FLOOR))),
+        "knee_current": float(np.max(np.abs(model[knee] / push[knee] - 1))),
+        "knee_slope": float(np.max(np.abs(slope_at_current(fitted, top, push[knee]) / slope[knee] - 1))),
+    }
+    return fitted, errors
 
 
 def slope_at_zero(sweep, values, span):
@@ -271,22 +321,25 @@ def charge_polynomial(rows):
 
 
 def classab_stage(folder, prefix):
-    """I0, 2 n UT, the bound and the output conductance of one class-AB copy, with the fit's error."""
+    """One class-AB copy: its transfer as the model's table, the law fitted to it, which the testbench
+    prints, and the output conductance, with the fit's errors."""
     transfer = read_table(os.path.join(folder, f"{prefix}_transfer.dat"), 2)
-    i0, vslope, ibound, fit_error = fit_classab(transfer[:, 0], transfer[:, 1])
+    law, errors = fit_classab(transfer[:, 0], transfer[:, 1])
+    law["transfer"] = Transfer(transfer[:, 0], transfer[:, 1])
     output_zero = read_table(os.path.join(folder, f"{prefix}_output_0.dat"), 2)
     output_high = read_table(os.path.join(folder, f"{prefix}_output_0.12.dat"), 2)
     g_zero = slope_at_zero(output_zero[:, 0], output_zero[:, 1], 0.02)
     g_high = slope_at_zero(output_high[:, 0], output_high[:, 1], 0.02)
     push_high = abs(float(np.interp(0.12, transfer[:, 0], transfer[:, 1])))
-    stage = dict(i0=i0, vslope=vslope, ibound=ibound, g2out=g_zero, g2out_slope=(g_high - g_zero) / push_high)
-    return stage, fit_error
+    stage = dict(law, g2out=g_zero, g2out_slope=(g_high - g_zero) / push_high)
+    errors.update(span=float(transfer[-1, 0]), top=float(transfer[-1, 1]))
+    return stage, errors
 
 
 def parameters(folder, blocks_log, temperature):
     """Model parameters of the cell and of the next cell from the block runs in `folder`."""
-    stage, fit_error = classab_stage(folder, "gm2")
-    next_stage, next_fit_error = classab_stage(folder, "gm2_next")
+    stage, errors = classab_stage(folder, "gm2")
+    next_stage, next_errors = classab_stage(folder, "gm2_next")
     lags, lag_degrees = lag_tables(folder, read_lines(blocks_log, "lag_current", 3))
 
     first = read_table(os.path.join(folder, "gm1_transfer.dat"), 2)
@@ -312,7 +365,12 @@ def parameters(folder, blocks_log, temperature):
         charge=step, temperature=temperature, lag_current=lags["cell"][0], lag_time=lags["cell"][1],
         **stage)
     following = cell.replace(lag_current=lags["next"][0], lag_time=lags["next"][1], **next_stage)
-    notes = {"classab_fit_error_pct": 100 * fit_error, "next_classab_fit_error_pct": 100 * next_fit_error}
+    notes = {}
+    for name, fit in (("classab", errors), ("next_classab", next_errors)):
+        notes.update({f"{name}_span_v": fit["span"], f"{name}_top_na": fit["top"] * 1e9,
+                      f"{name}_fit_error_pct": 100 * fit["worst"],
+                      f"{name}_knee_current_error_pct": 100 * fit["knee_current"],
+                      f"{name}_knee_slope_error_pct": 100 * fit["knee_slope"]})
     notes.update({f"{name}_deg": value for name, value in lag_degrees.items()})
     return cell.replace(successor=following), notes
 

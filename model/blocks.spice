@@ -123,9 +123,25 @@ let rz_ratio = (v(xrz.x0.t1) - v(xrz.x0.t2))/(v(rza) - v(xrz.x0.t1))
 echo "plate_resistor = $&rz_value $&rz_ratio"
 
 * CLASS-AB TRANSFER
-dc vdiff -0.4 0.4 10m
+* Each copy from rail to rail: its sweep ends where one of its plates reaches vss or vdd, rounded down
+* to the 5 mV step so that it is symmetric. The knee lies well inside, and the bound creeps on beyond it.
+let span = 2*v(vrefg)
+if 2*(v(vdd) - v(vrefg)) lt span
+  let span = 2*(v(vdd) - v(vrefg))
+end
+let span = 0.005*floor(span/0.005)
+let next_span = 2*v(vrefgn)
+if 2*(v(vdd) - v(vrefgn)) lt next_span
+  let next_span = 2*(v(vdd) - v(vrefgn))
+end
+let next_span = 0.005*floor(next_span/0.005)
+echo "classab_span = $&span $&next_span"
+set span = $&span
+set next_span = $&next_span
+dc vdiff -$span $span 5m
 let ipush = i(vs_p) - i(vs_n)
 wrdata gm2_transfer.dat ipush
+dc vdiff -$next_span $next_span 5m
 let ipush = i(vn_p) - i(vn_n)
 wrdata gm2_next_transfer.dat ipush
 

@@ -1,8 +1,10 @@
+import bisect
 import dataclasses
 import math
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import PchipInterpolator
 
 BOLTZMANN = 1.380649e-23
 PERIOD = 100e-6           # 10 kS/s
@@ -44,6 +46,9 @@ class Parameters:
     rsource: float = SOURCE_RESISTANCE
     temperature: float = 300.15
     gamma_track: float = 1.0   # sampled noise of the track loop over kT/C_plate
+    knee: float = 2.0          # order of the bound's knee
+    creep: float = 0.0         # growth of the bound per volt of plate
+    transfer: "Transfer" = None   # measured push current against plate; replaces the law when given
     successor: "Parameters" = None   # the next cell at its own trim code; None for a copy of this one
 
     def replace(self, **changes):
@@ -55,16 +60,93 @@ class Parameters:
 
 # CLASS-AB STAGE
 
-def classab(p, plate):
-    """Push current of gm2: I0 (exp(u) - exp(-u)) with u = plate/vslope, limited by the bound.
+class Transfer:
+    """Push current against plate voltage from a measured table, as the monotonic cubic of Fritsch
+    and Carlson through every point. Beyond the table the end slopes carry on."""
 
-    u is clipped at 60, far beyond the bound, so that a railed plate cannot overflow. A single plate
-    voltage takes the scalar path, which the integrators call at every step."""
+    SHORTEST = 8
+
+    def __init__(self, plate, push):
+        plate = np.asarray(plate, dtype=float)
+        push = np.asarray(push, dtype=float)
+        if plate.ndim != 1 or plate.shape != push.shape:
+            raise ModelError(f"a class-AB table needs two columns of equal length, found {plate.shape} and {push.shape}")
+        if plate.size < self.SHORTEST:
+            raise ModelError(f"a class-AB table needs {self.SHORTEST} points or more, found {plate.size}")
+        if not (np.all(np.isfinite(plate)) and np.all(np.isfinite(push))):
+            raise ModelError("the class-AB table holds a value that is not finite")
+        if np.any(np.diff(plate) <= 0):
+            raise ModelError("the class-AB table's plate voltages do not rise")
+        if np.any(np.diff(push) <= 0):
+            raise ModelError("the class-AB table's push current does not rise with the plate voltage")
+        self.plate = plate
+        self.push = push
+        self.slopes = PchipInterpolator(plate, push).derivative()(plate)
+        # The integrators call the scalar path at every step, where lists beat numpy.
+        self._plate, self._push, self._slopes = plate.tolist(), push.tolist(), self.slopes.tolist()
+
+    def _scalar(self, plate, derivative):
+        knots = self._plate
+        if plate <= knots[0] or plate >= knots[-1]:
+            end = 0 if plate <= knots[0] else -1
+            if derivative:
+                return self._slopes[end]
+            return self._push[end] + self._slopes[end] * (plate - knots[end])
+        index = bisect.bisect_right(knots, plate) - 1
+        width = knots[index + 1] - knots[index]
+        t = (plate - knots[index]) / width
+        low, high = self._push[index], self._push[index + 1]
+        start, stop = self._slopes[index] * width, self._slopes[index + 1] * width
+        if derivative:
+            return (6 * (t * t - t) * (low - high) + (3 * t * t - 4 * t + 1) * start
+                    + (3 * t * t - 2 * t) * stop) / width
+        return ((2 * t ** 3 - 3 * t * t + 1) * low + (t ** 3 - 2 * t * t + t) * start
+                + (3 * t * t - 2 * t ** 3) * high + (t ** 3 - t * t) * stop)
+
+    def __call__(self, plate):
+        if isinstance(plate, float):
+            return self._scalar(plate, False)
+        return np.array([self._scalar(float(value), False) for value in np.ravel(plate)]).reshape(np.shape(plate))
+
+    def slope(self, plate):
+        if isinstance(plate, float):
+            return self._scalar(plate, True)
+        return np.array([self._scalar(float(value), True) for value in np.ravel(plate)]).reshape(np.shape(plate))
+
+
+def bounded(ideal, bound, knee):
+    """ideal / (1 + |ideal/bound|^knee)^(1/knee), written so that a large ratio cannot overflow."""
+    ratio = abs(ideal) / bound
+    if ratio > 1:
+        return math.copysign(bound, ideal) / (1 + ratio ** -knee) ** (1 / knee)
+    return ideal / (1 + ratio ** knee) ** (1 / knee)
+
+
+def classab_law(plate, i0, vslope, ibound, knee=2.0, creep=0.0):
+    """I0 (exp(u) - exp(-u)) with u = plate/vslope, limited by a bound that grows by `creep` per volt
+    of plate, through a knee of order `knee`. With knee 2 and no creep this is
+    ideal / sqrt(1 + (ideal/ibound)^2).
+
+    u is clipped at 60, far beyond the bound, so that a railed plate cannot overflow."""
     if isinstance(plate, float):
-        ideal = 2 * p.i0 * math.sinh(min(60.0, max(-60.0, plate / p.vslope)))
-        return ideal / math.sqrt(1 + (ideal / p.ibound) ** 2)
-    ideal = 2 * p.i0 * np.sinh(np.clip(np.asarray(plate) / p.vslope, -60.0, 60.0))
-    return ideal / np.sqrt(1 + (ideal / p.ibound) ** 2)
+        ideal = 2 * i0 * math.sinh(min(60.0, max(-60.0, plate / vslope)))
+        return bounded(ideal, ibound * (1 + creep * abs(plate)), knee)
+    plate = np.asarray(plate, dtype=float)
+    ideal = 2 * i0 * np.sinh(np.clip(plate / vslope, -60.0, 60.0))
+    bound = ibound * (1 + creep * np.abs(plate))
+    ratio = np.abs(ideal) / bound
+    large = np.maximum(ratio, 1.0)
+    return np.where(ratio > 1, np.sign(ideal) * bound / (1 + large ** -knee) ** (1 / knee),
+                    ideal / (1 + np.minimum(ratio, 1.0) ** knee) ** (1 / knee))
+
+
+def classab(p, plate):
+    """Push current of gm2 against its (lagged) plate voltage: the block run's table where the cell
+    has one, else the fitted law. A single plate voltage takes the scalar path, which the integrators
+    call at every step."""
+    if p.transfer is not None:
+        return p.transfer(plate)
+    return classab_law(plate, p.i0, p.vslope, p.ibound, p.knee, p.creep)
 
 
 def classab_slope(p, plate, step=1e-5):

@@ -50,13 +50,142 @@ def test_classab_slope_at_zero():
     assert sampler.classab_slope(cell, 0.0) == pytest.approx(2 * 0.25e-9 / 0.05, rel=1e-6)
 
 
-def test_classab_fit_recovers_known_law():
+def law_cell(**changes):
+    return linear(i0=0.3e-9, vslope=0.08, ibound=20e-9, **changes)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    # ideal = 0.6 nA sinh(0.3/0.08) = 12.7493 nA, a ratio of 0.63746 to the 20 nA bound
+    ({}, 10.7507e-9),                              # over sqrt(1 + 0.40636)
+    ({"knee": 4.0}, 12.2713e-9),                   # over (1 + 0.16513)^(1/4)
+    ({"knee": 4.0, "creep": 0.5}, 12.4649e-9),     # bound 23 nA at 0.3 V
+])
+def test_classab_knee_law_by_hand(changes, expected):
+    cell = law_cell(**changes)
+    assert sampler.classab(cell, 0.3) == pytest.approx(expected, rel=1e-5)
+    assert sampler.classab(cell, np.array([-0.3, 0.3])) == pytest.approx([-expected, expected], rel=1e-5)
+
+
+def test_classab_knee_two_is_the_square_root_law():
+    plate = np.linspace(-0.6, 0.6, 121)
+    ideal = 2 * 0.3e-9 * np.sinh(plate / 0.08)
+    assert sampler.classab(law_cell(), plate) == pytest.approx(ideal / np.sqrt(1 + (ideal / 20e-9) ** 2), rel=1e-12)
+
+
+def test_classab_law_survives_a_railed_plate():
+    for knee in (0.5, 2.0, 30.0):
+        cell = law_cell(knee=knee, creep=0.1)
+        assert sampler.classab(cell, 5.0) == pytest.approx(20e-9 * 1.5, rel=1e-6)
+        assert sampler.classab(cell, np.array([-5.0]))[0] == pytest.approx(-20e-9 * 1.5, rel=1e-6)
+
+
+def test_classab_fit_recovers_the_square_root_law():
+    """The sweep ends at 0.4 V, short of where a creep would show, so that is only bounded."""
     table = blocks.read_table(case("classab.dat"), 2)
-    i0, vslope, bound, error = blocks.fit_classab(table[:, 0], table[:, 1])
-    assert i0 == pytest.approx(0.3e-9, rel=1e-4)
-    assert vslope == pytest.approx(0.08, rel=1e-4)
-    assert bound == pytest.approx(20e-9, rel=1e-4)
-    assert error < 1e-4
+    law, errors = blocks.fit_classab(table[:, 0], table[:, 1])
+    assert law["i0"] == pytest.approx(0.3e-9, rel=0.015)
+    assert law["vslope"] == pytest.approx(0.08, rel=0.015)
+    assert law["ibound"] == pytest.approx(20e-9, rel=0.015)
+    assert law["knee"] == pytest.approx(2.0, rel=0.015)
+    assert law["creep"] * 0.4 < 0.02
+    assert errors["worst"] < 0.01
+
+
+def test_classab_fit_recovers_a_sharp_knee_and_creep():
+    table = blocks.read_table(case("classab_knee.dat"), 2)
+    law, errors = blocks.fit_classab(table[:, 0], table[:, 1])
+    assert law["i0"] == pytest.approx(0.3e-9, rel=0.005)
+    assert law["vslope"] == pytest.approx(0.08, rel=0.005)
+    assert law["ibound"] == pytest.approx(20e-9, rel=0.005)
+    assert law["knee"] == pytest.approx(4.0, rel=0.01)
+    assert law["creep"] == pytest.approx(0.2, rel=0.01)
+    assert max(errors.values()) < 0.01
+
+
+def test_classab_fit_refuses_a_falling_transfer():
+    table = blocks.read_table(case("classab_dip.dat"), 2)
+    with pytest.raises(ModelError, match="does not rise"):
+        blocks.fit_classab(table[:, 0], table[:, 1])
+
+
+def test_knee_points_lie_in_the_band():
+    table = blocks.read_table(case("classab_knee.dat"), 2)
+    inside = blocks.knee_points(table[:, 0], table[:, 1])
+    share = table[inside, 1] / table[-1, 1]
+    assert np.all(table[inside, 0] > 0)
+    assert share.min() >= 0.5 and share.max() <= 0.95
+    assert np.count_nonzero(inside) > 10
+
+
+# CLASS-AB TABLE
+
+def knee_table():
+    table = blocks.read_table(case("classab_knee.dat"), 2)
+    return table[:, 0], table[:, 1]
+
+
+def test_table_is_exact_at_its_points():
+    plate, push = knee_table()
+    transfer = sampler.Transfer(plate, push)
+    assert transfer(plate) == pytest.approx(push, rel=1e-12, abs=1e-21)
+    assert [transfer(float(value)) for value in plate[::37]] == pytest.approx(push[::37], rel=1e-12, abs=1e-21)
+
+
+def test_table_is_monotonic_between_its_points():
+    """A step in the table, which a plain cubic spline would overshoot, stays monotonic."""
+    plate = np.linspace(-0.35, 0.35, 15)
+    push = np.where(plate < 0.1, plate * 1e-9, 10e-9 + plate * 1e-9)
+    transfer = sampler.Transfer(plate, push)
+    dense = np.linspace(-0.35, 0.35, 7001)
+    values = transfer(dense)
+    assert np.all(np.diff(values) >= 0)
+    assert values.min() >= push.min() and values.max() <= push.max()
+    assert np.all(transfer.slope(dense) >= 0)
+
+
+def test_table_slope_and_extension():
+    """A straight table gives its own slope everywhere, beyond its ends too."""
+    plate = np.linspace(-0.2, 0.2, 9)
+    transfer = sampler.Transfer(plate, 50e-9 * plate)
+    assert transfer.slope(0.033) == pytest.approx(50e-9, rel=1e-9)
+    assert transfer(0.033) == pytest.approx(50e-9 * 0.033, rel=1e-9)
+    assert transfer(0.5) == pytest.approx(50e-9 * 0.5, rel=1e-9)
+    assert transfer.slope(np.array([-0.5, 0.5])) == pytest.approx([50e-9, 50e-9], rel=1e-9)
+
+
+def test_table_follows_a_smooth_law_between_its_points():
+    plate, push = knee_table()
+    transfer = sampler.Transfer(plate[::2], push[::2])
+    cell = law_cell(knee=4.0, creep=0.2)
+    between = plate[1::2][np.abs(plate[1::2]) < 1.1]
+    assert transfer(between) == pytest.approx(sampler.classab(cell, between), rel=0.01, abs=0.01e-9)
+
+
+def test_cell_with_a_table_uses_it():
+    plate = np.linspace(-0.2, 0.2, 9)
+    cell = law_cell(transfer=sampler.Transfer(plate, 50e-9 * plate))
+    assert sampler.classab(cell, 0.1) == pytest.approx(5e-9, rel=1e-9)
+    assert sampler.classab_slope(cell, 0.0) == pytest.approx(50e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("plate, push, message", [
+    (np.linspace(0, 1, 7), np.linspace(0, 1, 7) * 1e-9, "8 points or more"),
+    (np.linspace(0, 1, 9), np.linspace(0, 1, 8) * 1e-9, "equal length"),
+    (np.linspace(0, 1, 9)[::-1], np.linspace(0, 1, 9) * 1e-9, "plate voltages do not rise"),
+    (np.linspace(0, 1, 9), np.r_[np.linspace(0, 1, 8), 0.5] * 1e-9, "does not rise"),
+    (np.linspace(0, 1, 9), np.r_[np.linspace(0, 1, 8), np.nan] * 1e-9, "not finite"),
+])
+def test_garbled_table_fails(plate, push, message):
+    with pytest.raises(ModelError, match=message):
+        sampler.Transfer(plate, push)
+
+
+@pytest.mark.parametrize("name, message", [("classab_short.dat", "8 points or more"),
+                                           ("classab_dip.dat", "does not rise")])
+def test_garbled_transfer_file_fails(name, message):
+    table = blocks.read_table(case(name), 2)
+    with pytest.raises(ModelError, match=message):
+        sampler.Transfer(table[:, 0], table[:, 1])
 
 
 # LOOP

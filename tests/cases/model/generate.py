@@ -10,6 +10,8 @@ CASES = pathlib.Path(__file__).resolve().parent
 I0 = 0.3e-9
 VSLOPE = 0.08
 BOUND = 20e-9
+KNEE = 4.0
+CREEP = 0.2
 LAG = 0.4e-6
 
 
@@ -24,6 +26,18 @@ def main():
     ideal = 2 * I0 * np.sinh(plate / VSLOPE)
     push = ideal / np.sqrt(1 + (ideal / BOUND) ** 2)
     table("classab.dat", ["v-sweep", "ipush"], [(float(v), float(i)) for v, i in zip(plate, push)])
+
+    # A sharper knee and a creeping bound, swept from rail to rail in 5 mV steps as the block run is
+    wide = np.round(np.arange(-1.2, 1.2001, 0.005), 6)
+    ideal = 2 * I0 * np.sinh(wide / VSLOPE)
+    bound = BOUND * (1 + CREEP * np.abs(wide))
+    ratio = np.abs(ideal) / bound
+    knee = ideal / (1 + ratio ** KNEE) ** (1 / KNEE)
+    table("classab_knee.dat", ["v-sweep", "ipush"], [(float(v), float(i)) for v, i in zip(wide, knee)])
+    table("classab_short.dat", ["v-sweep", "ipush"], [(float(v), float(i)) for v, i in zip(wide[::70], knee[::70])])
+    dip = knee.copy()
+    dip[300] = dip[298]
+    table("classab_dip.dat", ["v-sweep", "ipush"], [(float(v), float(i)) for v, i in zip(wide, dip)])
 
     # GARBLED
     rows = [(float(v), float(i)) for v, i in zip(plate[:5], push[:5])]
