@@ -325,7 +325,8 @@ and W8 are the next piece of work. Every open item stands in signoff/pending.
        testbench finds, at least 45 degrees) and hold_ringing (swing over the last 20 us of holds
        up to and beyond the bound, at most 1 % of the held value), every corner. hold_ringing
        misses in the hold after a 40 nA track and stands in signoff/pending (failure note on the
-       overload hold).
+       overload hold), as does overload_recovery, which the plate resistors moved from 2 to 3
+       periods at slow_cold.
    * - W2
      - The model put the -34 dB input at 21.7 to 32.3 nA, where the transistors read -20.5 to
        -29.2 dB, so dr_db described the model and not the circuit.

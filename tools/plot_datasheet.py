@@ -162,6 +162,8 @@ def read_thd_curve(path):
         rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     points = {}
     for row in rows:
+        if not row["thd_db"] and row.get("failure"):
+            continue
         points.setdefault(row["corner"], []).append((float(row["amplitude_na"]), float(row["thd_db"]), int(row["code"])))
     missing = [corner for corner in CORNERS if len(points.get(corner, [])) < 2]
     if missing:

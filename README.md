@@ -71,11 +71,11 @@ A row with mismatch samples gives the worst of them, and a blank figure is a cor
 
 Other figures, each with its run:
 
-- The hand-over revision (design review W1) put a 3 Mohm xhigh_po resistor in series with each hold capacitor, lowered the class-AB current bound to 10.6, 13.2 and 17.5 nA (slow_cold, tt, fast_hot) and widened the top of the trim range. The lowest loaded margin from 0 up to the bound reads 52.1 degrees at slow_cold and 48.4 at fast_hot (signoff sim loaded, vouris_gm2 extracted, 2026-12-23), against -19 degrees at 16 nA on the circuit before. The hold after a 40 nA track still moves (hold_ringing, pending), and the xhigh_po body's model can run away at slow_cold in the thd testbench at code 7 (failure note on the plate resistor runaway).
+- The hand-over revision (design review W1) put a 3 Mohm xhigh_po resistor in series with each hold capacitor, lowered the class-AB current bound to 10.6, 13.2 and 17.5 nA (slow_cold, tt, fast_hot) and widened the top of the trim range. The lowest loaded margin from 0 up to the bound reads 52.1 degrees at slow_cold and 48.4 at fast_hot (signoff sim loaded, vouris_gm2 extracted, 2026-12-23), against -19 degrees at 16 nA on the circuit before. The hold after a 40 nA track still moves (hold_ringing, pending), and the step pattern after a 40 nA track needs 3 periods at slow_cold (overload_recovery, pending). A junction diode from vss to each plate resistor's top plate keeps the kit's xhigh_po body off its negative branch, which had run the thd testbench away at slow_cold and code 7 (failure note on the plate resistor runaway).
 - The trim procedure picks code 5 at tt, 7 at slow_cold and 3 at fast_hot, from readings of 4.45, 8.14 and 1.89 % at code 4, by a rule refitted to the recorded sweeps (doc/trim.md).
-- Transistor THD against amplitude at the trimmed codes (`make thd-curve`, doc/results/thd_amplitude.csv, 2026-12-23, extracted): -42.5, -39.9 and -24.7 dB at 4, 8 and 12 nA at tt; -38.7 and -17.6 dB at 8 and 12 nA at slow_cold, where the 4 nA record of that run is the runaway above; -42.2, -39.8, -39.2 and -21.5 dB at 4, 8, 12 and 16 nA at fast_hot.
-- The model (model/, doc/model.md) still describes the circuit without the plate resistors and the lower bound; its confirmation on the transistors at its own -34 dB input is not built (pending).
-- The crossing runs (`make crossings`) and the headroom table (`make headroom`) were not rerun on this revision; their recorded results (doc/results/crossings.csv, doc/headroom.md) are those of the circuit before it.
+- Transistor THD against amplitude at the trimmed codes (`make thd-curve`, doc/results/thd_amplitude.csv, 2026-12-23, circuit with the plate-resistor diodes, extracted): -42.5, -40.0, -24.7, -16.7 and -8.3 dB at 4, 8, 12, 16 and 24 nA at tt; -40.9, -38.7, -17.6, -8.9 and -7.6 dB at slow_cold; -42.2, -39.8, -39.3 and -21.6 dB at 4 to 16 nA at fast_hot, where the 24 nA run stopped with a time step too small in the next cell's phase generator (recorded in the table, and the target fails).
+- The model (model/, doc/model.md) takes the class-AB stage from its own rail-to-rail block transfer and carries the plate resistors and the next cell's loop. At its own -34 dB input the transistors read 2.10, 3.01 and 12.74 dB from -34 dB at tt, slow_cold and fast_hot (thd_limit_confirm, pending with three attempts), because the flipped follower recovers slowly once the held current passes the class-AB corner.
+- The headroom table (`make headroom`, doc/headroom.md, 2026-12-23) is of this circuit: at fast_hot_low the followers XMF3 keep 116 mV and XMFF 122 mV against 168 mV (pending). The crossing runs (`make crossings`, doc/results/crossings.csv) were not rerun on this revision and describe the circuit before it.
 - vouris_gm2 is clean in Magic and KLayout DRC and matches in netgen LVS (signoff/vouris_gm2.toml).
 
 The changes since the first cut, their reasons and the reviews that covered them are in doc/design_review.rst and doc/failures. In short: a new bias start-up, a lower VCM_SUM, low-threshold S1 and S3 (vouris_switch_lvt), CMFB2 centred by construction, CH at 0.3 pF, gm1 at 100 nA of tail with its folding sources on a local diode and low-threshold cascodes, a current bound in the class-AB stage, a shorter feedback device in the flipped followers, and one xhigh_po body for the bias resistor, which lets every testbench but start-up run at the default tolerance. The production trim procedure (trim/, doc/trim.md) and the behavioural model (model/, doc/model.md) are described in their notes, and the datasheet is doc/datasheet.md.

@@ -161,11 +161,12 @@ vouris_gm2 as drawn by layout/vouris_gm2.py, 127.7 um by 75.1 um, with the class
 
 These stand in the pending list, with the best figures we have.
 
-- The hold after a 40 nA track moves by 30 % of the held value over its last 20 us at slow_cold and by 2.2 % at fast_hot (hold_ringing, 1 %), while the holds up to and at the current bound stay within 0.54 %. The overload charges the summing nodes, whose charge goes into the next cell when the hold begins (failure note on the overload hold).
-- The kit's xhigh_po body of the plate resistors can run away at slow_cold (the thd testbench at code 7 read +0.7 dB), and the model does not describe the plate resistors yet (failure note on the plate resistor runaway, pending thd_limit_confirm).
-- Figures and curves below that name runs before the hand-over revision describe the circuit before it.
+- The hold after a 40 nA track moves by 30 % of the held value over its last 20 us at slow_cold and by 2.2 % at fast_hot (hold_ringing, 1 %), while the holds up to and at the current bound stay within 0.54 %. The overload charges the summing nodes, whose charge goes into the next cell when the hold begins, and the step pattern after it needs 3 periods at slow_cold (overload_recovery, 2) (failure note on the overload hold).
+- The held offset reads 102.9 pA at tt, worst of 30 samples, against 100 pA. The 30 offsets spread with a sigma near 40 pA, so the worst of 30 lies near the limit on any draw (signoff/pending).
+- At the model's own -34 dB input the transistors read 2.1, 3.0 and 12.7 dB from -34 dB at tt, slow_cold and fast_hot (thd_limit_confirm, 3 dB), because the flipped follower recovers slowly once the held current passes the class-AB corner (doc/model.md).
+- At slow_cold, outside the CI samples, 3 of 30 samples of another draw read held gain errors of 3.3 to 21 %, with the plates near 0.25 to 0.45 V and the held value drooping through the hold (signoff/pending, held_gain_slow_cold).
+- Headroom is short at ff, 1.4 V and 70 C, a crossing of the specification's ranges outside the three corners. The flipped followers XMF3 keep 116 mV and their feedback devices XMFF 122 mV, against 4 UT + 50 mV = 168 mV (make headroom, 2026-12-23). The two drain-source voltages add up to about the Vgs of XMFF. Moving XMFF to L = 2 um, for the function row at slow_cold, took 24 mV from XMF3, and a thick-oxide XMFF met the rule but cost the thd row its margin at slow_cold.
 
-- The held gain error (own row) reads 2.09 % at tt, worst of 30 mismatch samples (the CI run of the table), against 2 %. The next worst sample reads 1.62 %. In the worst sample the held output carries a common-mode current in hold, which the next cell's CMFB2 absorbs over the whole hold, and the summing nodes' drift turns into a differential error through the output conductance of the class-AB pull and push devices. Three attempts are recorded in the failure note on the output devices.
-- Headroom is short at ff, 1.4 V and 70 C, a crossing of the specification's ranges outside the three corners. The flipped followers XMF3 keep 132 mV and their feedback devices XMFF 129 mV, against 4 UT + 50 mV = 168 mV. The two drain-source voltages add up to the Vgs of XMFF, about 262 mV there. Moving XMFF to L = 2 um, for the function row at slow_cold, took 24 mV from XMF3, and a thick-oxide XMFF met the rule but cost the thd row its margin at slow_cold.
+Figures and curves that name runs before the hand-over revision describe the circuit before it.
 
-The thd row is judged at code 4 and reads -35.1 dB at slow_cold, 1.1 dB inside the limit. At the code that the trim procedure picks there (7) the same circuit reads -38.6 dB (transistor record of the model testbench).
+The thd row is judged at code 4 and reads -35.1 dB at slow_cold, 1.1 dB inside the limit. At the code that the trim procedure picks there (7) the same circuit reads -40.9 dB (transistor record of the model testbench, 2026-12-23).
