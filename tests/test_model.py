@@ -79,27 +79,26 @@ def test_classab_law_survives_a_railed_plate():
         assert sampler.classab(cell, np.array([-5.0]))[0] == pytest.approx(-20e-9 * 1.5, rel=1e-6)
 
 
-def test_classab_fit_recovers_the_square_root_law():
-    """The sweep ends at 0.4 V, short of where a creep would show, so that is only bounded."""
-    table = blocks.read_table(case("classab.dat"), 2)
-    law, errors = blocks.fit_classab(table[:, 0], table[:, 1])
-    assert law["i0"] == pytest.approx(0.3e-9, rel=0.015)
-    assert law["vslope"] == pytest.approx(0.08, rel=0.015)
-    assert law["ibound"] == pytest.approx(20e-9, rel=0.015)
-    assert law["knee"] == pytest.approx(2.0, rel=0.015)
-    assert law["creep"] * 0.4 < 0.02
-    assert errors["worst"] < 0.01
+CLASSAB_LAW = {"i0": 0.3e-9, "vslope": 0.08, "ibound": 20e-9}
 
 
-def test_classab_fit_recovers_a_sharp_knee_and_creep():
-    table = blocks.read_table(case("classab_knee.dat"), 2)
+@pytest.mark.parametrize("name, knee, creep, tolerance", [
+    ("classab.dat", 2.0, None, 0.015),
+    ("classab_knee.dat", 4.0, 0.2, 0.005),
+])
+def test_classab_fit_recovers_a_known_law(name, knee, creep, tolerance):
+    table = blocks.read_table(case(name), 2)
     law, errors = blocks.fit_classab(table[:, 0], table[:, 1])
-    assert law["i0"] == pytest.approx(0.3e-9, rel=0.005)
-    assert law["vslope"] == pytest.approx(0.08, rel=0.005)
-    assert law["ibound"] == pytest.approx(20e-9, rel=0.005)
-    assert law["knee"] == pytest.approx(4.0, rel=0.01)
-    assert law["creep"] == pytest.approx(0.2, rel=0.01)
-    assert max(errors.values()) < 0.01
+    for key, value in CLASSAB_LAW.items():
+        assert law[key] == pytest.approx(value, rel=tolerance)
+    assert law["knee"] == pytest.approx(knee, rel=max(tolerance, 0.01))
+    if creep is None:
+        # The square-root case's sweep ends at 0.4 V, short of where a creep would show.
+        assert law["creep"] * 0.4 < 0.02
+        assert errors["worst"] < 0.01
+    else:
+        assert law["creep"] == pytest.approx(creep, rel=0.01)
+        assert max(errors.values()) < 0.01
 
 
 def test_classab_fit_refuses_a_falling_transfer():
