@@ -60,12 +60,12 @@ crossings: setup check-tools layout
 headroom: setup check-tools layout
 	$(PYTHON) tools/headroom.py
 
-# Curves of the datasheet from runs of their own in build/datasheet; about 9 minutes on two cores.
+# Curves of the datasheet from runs of their own in build/datasheet; about 15 minutes on three cores.
 # signoff sim exits 1 when a figure misses its row, which these runs allow; the plot script fails on a
 # run that left no figures.
 datasheet-plots: setup check-tools layout
 	rm -rf build/datasheet
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 2 --out build/datasheet/model || test $$? -eq 1
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 3 --out build/datasheet/model || test $$? -eq 1
 	$(SIGNOFF) sim $(CONFIG) function --corner tt --out build/datasheet/function || test $$? -eq 1
 	$(SIGNOFF) sim tools/sweep_trim.toml trim_code --corner tt --at code=4 --out build/datasheet/trim || test $$? -eq 1
 	$(PYTHON) tools/plot_datasheet.py build/datasheet doc/plots

@@ -163,7 +163,7 @@ def main():
 
     # TRANSISTOR THD
     clock = time.monotonic()
-    transistor_4na, transistor_4na_peak = transistor_thd(folder, "thd", header, netlist, code)
+    transistor_4na, transistor_4na_peak = transistor_thd(folder, "thd_4na", header, netlist, code)
     timing["transistor_thd"] = time.monotonic() - clock
 
     # PARAMETERS

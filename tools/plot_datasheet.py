@@ -143,10 +143,10 @@ def model_curves(runs, temperatures):
             if key not in reference or abs(reference[key] - thd) > THD_TOLERANCE:
                 raise PlotError(f"{corner}: the model gives {thd:.2f} dB at {key} nA here and "
                                 f"{reference.get(key, 'nothing')} in the testbench's log")
-        columns = measure.read_wrdata(str(require(folder / "thd.dat")), ["clk", "held", "phase"])
+        columns = measure.read_wrdata(str(require(folder / "thd_4na.dat")), ["clk", "held", "phase"])
         transistor = measure.thd_figures(columns, bench.THD_SKIP)["thd_db"]
         if abs(transistor - printed(log, "transistor_thd_db")) > 0.01:
-            raise PlotError(f"{corner}: thd.dat gives {transistor:.2f} dB, the log another figure")
+            raise PlotError(f"{corner}: thd_4na.dat gives {transistor:.2f} dB, the log another figure")
         noise = {name: printed(log, f"{name}_estimate_pa") for name in ("sampled_noise", "gm1_share", "hold_noise", "held_noise")}
         code = printed(log, "code")
         curves[corner] = {"amplitudes": bench.AMPLITUDES * 1e9, "thd": sweep, "transistor": transistor,

@@ -67,33 +67,35 @@ The trim pins set the class-AB bias IB2 in eighths of nominal, from 2/8 at code 
 
 <!-- figure table: begin, written by tools/datasheet.py -->
 
-Figures from the clean-clone signoff run of 2026-12-23 on commit 372f257 (signoff run signoff/vouris.toml alone; vouris_gm2 figures from the run before).
+Figures from signoff run of ea167d2 on a clean clone, 2026-12-23.
 
 | Row | What it is | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.865 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.865 | 1.73 | 0.743 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.5 | -35.0 | -44.0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.835 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.835 | 1.72 | 0.723 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.6 | -35.0 | -43.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | settling | Settling of a 4 nA step to 0.5% from the start of track, after trim | at most 40 us | 35 | 40 | 35 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_margin_idle | Sampling-loop phase margin in track, 0 nA held current, trimmed code | at least 45 deg | 86.2 | 87.2 | 85.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_margin_held | Sampling-loop phase margin in track, 4 nA held current, trimmed code | at least 45 deg | 86.0 | 87.6 | 84.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 74.3 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 102.9 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, pending |
 | quiescent_current | Quiescent supply current at 1.6 V, clock running, no input, highest trim code | at most 200 nA | 174.3 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 44.0 | 43.7 | 46.0 | model | missed at tt, slow_cold, fast_hot |
-| dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 44.0 | 43.7 | 46.0 | model | stretch, missed at tt, slow_cold, fast_hot |
-| model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 1.65 | 40.0 | 1.66 | model | missed at slow_cold |
-| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 100.2 | 101.2 | 105.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 50.7 | 50.4 | 52.2 | model | met |
+| dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 50.7 | 50.4 | 52.2 | model | stretch, missed at tt, slow_cold, fast_hot |
+| model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 0.195 | 0.453 | 0.112 | model | met |
+| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 100.3 | 101.2 | 105.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | cmfb2_phase_margin | Class-AB stage CMFB loop phase margin, worst trim code | at least 45 deg | 92.9 | 95.3 | 91.6 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 36.9 | 55.0 | 16.7 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 36.9 | 54.8 | 16.6 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_min (own) | Shortest gap between consecutive switch events of the phase generator | at least 10 ns | 23.8 | 43 | 13.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_max (own) | Longest gap between consecutive switch events of the phase generator | at most 200 ns | 36.1 | 65.8 | 20 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 1.78 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.28 | 1.04 | 0.271 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 1.82 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.249 | 1.01 | 0.31 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 79.9 | 78.7 | 79.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| loaded_margin_range (own) | Lowest phase margin of a tracking cell's loop while the cell before it holds 0 nA up to the current bound in 1 nA steps and at 97 % of the bound, both signs at 4 nA, 7 nA and the top level | at least 45 deg | 50.9 | 52.1 | 48.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| hold_ringing (own) | Peak-to-peak swing of the held current over the last 20 us of each hold, of the held value, worst of the holds after +8, -12, +16, -20 and +40 nA | at most 1 % | 1.06 | 30.3 | 2.20 | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, slow_cold, fast_hot, pending |
-| overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 2 | 3 | 1 | transistors, vouris_gm2 extracted, other blocks schematic | missed at slow_cold |
-| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0106 | 0.000522 | 0.00423 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| loaded_margin_range (own) | Lowest phase margin of a tracking cell's loop while the cell before it holds 0 nA up to the current bound in 1 nA steps and at 97 % of the bound, both signs at 4 nA, 7 nA and the top level | at least 45 deg | 50.9 | 52.1 | 48.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| hold_ringing (own) | Peak-to-peak swing of the held current over the last 20 us of each hold, of the held value, worst of the holds after +8, -12, +16, -20 and +40 nA | at most 1 % | 1.06 | 30.2 | 2.25 | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, slow_cold, fast_hot, pending |
+| thd_limit_confirm (own) | Transistor THD at the model's -34 dB input, trimmed code, distance from -34 dB | at most 3 dB | 2.10 | 3.01 | 12.7 | model | missed at slow_cold, fast_hot, pending |
+| overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 2 | 3 | 1 | transistors, vouris_gm2 extracted, other blocks schematic | missed at slow_cold, pending |
+| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0223 | 0.000749 | 0.00176 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.33 | 1.33 | 1.28 | transistors, vouris_gm2 extracted | met |
 
 signoff labels every row of vouris "schematic", because its configuration is of kind models. vouris_gm2 is simulated from the extraction all the same, as the netlists folder of the run shows, and the other blocks are schematics.
 
@@ -125,13 +127,13 @@ Each curve below is made by `make datasheet-plots`, which runs the testbenches n
 
 ![Held current against input at tt](plots/function_tt.png)
 
-The step pattern 0, +4, -4, +2 and -1 nA through the channel and its next cell at tt, code 4, with the held current inverted so that it lies on the input. The lower panel gives the error of each held value at the start and the end of its hold in percent of 4 nA, and the row's figure is the largest of them, 0.91 %. Run `signoff sim signoff/vouris.toml function --corner tt --out build/datasheet/function` (extracted).
+The step pattern 0, +4, -4, +2 and -1 nA through the channel and its next cell at tt, code 4, with the held current inverted so that it lies on the input. The lower panel gives the error of each held value at the start and the end of its hold in percent of 4 nA, and the row's figure is the largest of them, 0.83 % (2026-12-23). Run `signoff sim signoff/vouris.toml function --corner tt --out build/datasheet/function` (extracted).
 
 ### THD against amplitude
 
 ![THD against input amplitude at the three corners](plots/thd_amplitude.png)
 
-THD of the held output for a 1 kHz sine at 10 kS/s, at the code that the trim procedure picks at each corner. The lines are the model, recomputed by tools/plot_datasheet.py from the block runs of the model testbench at each corner, and they agree with the curve that the testbench printed within 0.05 dB. The squares are the transistor figure at 4 nA from the thd testbench's circuit in the same runs, at the same code (extracted). Run `signoff sim signoff/vouris.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/datasheet/model` (model, and extracted for the squares). Below the current bound the distortion comes from the track loop's lag behind the sine, which is longest around zero current, where gm2 is smallest. The steep rise above 21 nA at slow_cold, 24 nA at tt and 30 nA at fast_hot is the current bound of the class-AB stage, and it sets the -34 dB input of the dynamic range at every corner.
+THD of the held output for a 1 kHz sine at 10 kS/s, at the code that the trim procedure picks at each corner. The lines are the model, recomputed by tools/plot_datasheet.py from the block runs of the model testbench at each corner, and they agree with the curve that the testbench printed within 0.05 dB. The squares are the transistor figure at 4 nA from the thd testbench's circuit in the same runs, at the same code (extracted). Run `signoff sim signoff/vouris.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/datasheet/model` (model, and extracted for the squares), 2026-12-23, with the transistor curve of `make thd-curve` (doc/results/thd_amplitude.csv). Below the current bound the distortion comes from the track loop's lag behind the sine, which is longest around zero current, where gm2 is smallest. The steep rise near 10, 12 and 16 nA at slow_cold, tt and fast_hot is the current bound of the class-AB stage, and it sets the -34 dB input of the dynamic range at every corner. The transistors rise earlier and in notches, because the flipped follower recovers slowly once the held current passes the class-AB corner (doc/model.md).
 
 ### Settling against trim code
 
@@ -143,13 +145,13 @@ Settling of a 4 nA step to 0.5 %, the slower of the rising and the falling step,
 
 ![Loop gain at 0 and 4 nA held current, tt](plots/loop_gain_tt.png)
 
-Gain of the sampling loop in track, broken at the class-AB gates, with 0 nA and 4 nA held, at tt and code 4 (the code picked at tt). Run `signoff sim tools/sweep_trim.toml trim_code --corner tt --at code=4 --out build/datasheet/trim`, the trim testbench's deck at a fixed code (extracted). The phase margins are 79.8 degrees at 17.9 kHz idle and 67.4 degrees at 52.0 kHz with 4 nA held.
+Gain of the sampling loop in track, broken at the class-AB gates, with 0 nA and 4 nA held, at tt and code 4. Run `signoff sim tools/sweep_trim.toml trim_code --corner tt --at code=4 --out build/datasheet/trim`, the trim testbench's deck at a fixed code (extracted). The phase margins are 86.1 degrees at 18.0 kHz idle and 85.4 degrees at 53.2 kHz with 4 nA held (2026-12-23).
 
 ### Held noise
 
 ![Held noise estimate by share at the three corners](plots/held_noise.png)
 
-Held noise at zero input by share, an estimate from .noise runs of the model testbench at the picked codes (the same runs as the THD curve, model). The sampled share is the frozen plate error of the closed track loop, the gm1 share counts the first stages of the cell and of the next cell, and the hold share is gm2's noise in hold read through the next cell's loop. The shares add in power, to 20.7 pA rms at tt, 18.9 pA at slow_cold and 23.7 pA at fast_hot. Flicker noise below 10 Hz is left out.
+Held noise at zero input by share, an estimate from .noise runs of the model testbench at the picked codes (the same runs as the THD curve, model). The sampled share is the frozen plate error of the closed track loop, the gm1 share counts the first stages of the cell and of the next cell, and the hold share is gm2's noise in hold read through the next cell's loop. The shares add in power, to 25.6 pA rms at tt, 21.2 pA at slow_cold and 28.0 pA at fast_hot. Flicker noise below 10 Hz is left out.
 
 ### Layout of vouris_gm2
 
@@ -169,4 +171,4 @@ These stand in the pending list, with the best figures we have.
 
 Figures and curves that name runs before the hand-over revision describe the circuit before it.
 
-The thd row is judged at code 4 and reads -35.1 dB at slow_cold, 1.1 dB inside the limit. At the code that the trim procedure picks there (7) the same circuit reads -40.9 dB (transistor record of the model testbench, 2026-12-23).
+The thd row is judged at code 4 and reads -35.0 dB at slow_cold, 1.0 dB inside the limit. At the code that the trim procedure picks there (7) the same circuit reads -40.9 dB (transistor record of the model testbench, 2026-12-23).
