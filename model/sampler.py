@@ -103,15 +103,17 @@ class Transfer:
         return ((2 * t ** 3 - 3 * t * t + 1) * low + (t ** 3 - 2 * t * t + t) * start
                 + (3 * t * t - 2 * t ** 3) * high + (t ** 3 - t * t) * stop)
 
-    def __call__(self, plate):
+    def _evaluate(self, plate, derivative):
         if isinstance(plate, float):
-            return self._scalar(plate, False)
-        return np.array([self._scalar(float(value), False) for value in np.ravel(plate)]).reshape(np.shape(plate))
+            return self._scalar(plate, derivative)
+        values = [self._scalar(float(value), derivative) for value in np.ravel(plate)]
+        return np.array(values).reshape(np.shape(plate))
+
+    def __call__(self, plate):
+        return self._evaluate(plate, False)
 
     def slope(self, plate):
-        if isinstance(plate, float):
-            return self._scalar(plate, True)
-        return np.array([self._scalar(float(value), True) for value in np.ravel(plate)]).reshape(np.shape(plate))
+        return self._evaluate(plate, True)
 
 
 def bounded(ideal, bound, knee):
