@@ -1,4 +1,4 @@
-Vouris CMFB loops: loop gain of CMFB1 and CMFB2 at trim codes 0 and 7, in track and in hold
+Vouris CMFB loops: loop gain of CMFB1 in track and in hold and of CMFB2 in track, trim codes 0 and 7
 .include design/vouris.spice
 .param code=0 delta=0 trackdc=1
 .include benches/fixture.spice
@@ -12,12 +12,16 @@ iin_p vsrc in_p 0
 iin_n in_n vsrc 0
 
 * DEVICE WITH LOOP BREAKS
-* Each CMFB output drives its control net through a probe source, a voltage injection at the
-* low-impedance diode side of the break.
+* Each CMFB output drives its control net through a zero-volt source, and a current source injects
+* at the output side of that source. Both sides of each break are high-impedance (a nanoamp diode
+* against a gate or hold capacitor), so a voltage injection alone misses the output pole; the
+* measurement combines the voltage and the current run.
 .subckt vouris_probed vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0
 xcore vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n x_p x_n cm1o cm1i cm2o cm2s cm2h vouris_open
 vinject1 cm1i cm1o dc 0 ac 0
+iinject1 0 cm1o dc 0 ac 0
 vinject2 cm2s cm2o dc 0 ac 0
+iinject2 0 cm2o dc 0 ac 0
 .ends vouris_probed
 xdut vdd 0 clk in_p in_n out_p out_n trim2 trim1 trim0 vouris_probed
 
@@ -28,22 +32,43 @@ xdut vdd 0 clk in_p in_n out_p out_n trim2 trim1 trim0 vouris_probed
 
 .control
 set num_threads=1
-* Track is trackdc=1 and hold trackdc=0; files are named by phase and code.
+
+* INJECTIONS
+* For each break, tv is the voltage ratio across the source and ti the current ratio at the node:
+* with 1 A injected, -i(source) flows into the control side and 1 + i(source) comes from the output
+* side. Files are named by loop, run, phase (trackdc 1 track, 0 hold) and code. CMFB2 is sampled by
+* S2 and open in hold, so it is run in track only.
 foreach trackdc 1 0
   foreach code 0 7
     alterparam trackdc=$trackdc
     alterparam code=$code
     reset
+
     alter @v.xdut.vinject1[acmag] = 1
-    alter @v.xdut.vinject2[acmag] = 0
     ac dec 20 10 100meg
-    let loop = -v(xdut.cm1o)/v(xdut.cm1i)
-    wrdata cmfb1_{$trackdc}_{$code}.dat loop
+    let tv = -v(xdut.cm1o)/v(xdut.cm1i)
+    wrdata cmfb1_v_{$trackdc}_{$code}.dat tv
     alter @v.xdut.vinject1[acmag] = 0
-    alter @v.xdut.vinject2[acmag] = 1
+
+    alter @i.xdut.iinject1[acmag] = 1
     ac dec 20 10 100meg
-    let loop = -v(xdut.cm2o)/v(xdut.cm2s)
-    wrdata cmfb2_{$trackdc}_{$code}.dat loop
+    let ti = -(1 + i(v.xdut.vinject1))/i(v.xdut.vinject1)
+    wrdata cmfb1_i_{$trackdc}_{$code}.dat ti
+    alter @i.xdut.iinject1[acmag] = 0
+
+    if $trackdc eq 1
+      alter @v.xdut.vinject2[acmag] = 1
+      ac dec 20 10 100meg
+      let tv = -v(xdut.cm2o)/v(xdut.cm2s)
+      wrdata cmfb2_v_{$trackdc}_{$code}.dat tv
+      alter @v.xdut.vinject2[acmag] = 0
+
+      alter @i.xdut.iinject2[acmag] = 1
+      ac dec 20 10 100meg
+      let ti = -(1 + i(v.xdut.vinject2))/i(v.xdut.vinject2)
+      wrdata cmfb2_i_{$trackdc}_{$code}.dat ti
+      alter @i.xdut.iinject2[acmag] = 0
+    end
   end
 end
 .endc

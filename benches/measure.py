@@ -524,21 +524,42 @@ def powerup_figures(columns, skip):
 
 # CMFB
 
+def injected_loop(voltage_ratio, current_ratio):
+    """Loop gain from a voltage and a current injection at the same break (Middlebrook's combination).
+
+    It holds where neither side of the break has low impedance against the other, which either ratio
+    alone assumes."""
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasureError("the voltage and current ratios cancel, no loop gain")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def read_injections(folder, stem):
+    """The loop gain of one break from its voltage-run and current-run files."""
+    frequency, (voltage_ratio,) = read_complex(os.path.join(folder, stem.format(run="v")))
+    current_frequency, (current_ratio,) = read_complex(os.path.join(folder, stem.format(run="i")))
+    if current_frequency.shape != frequency.shape or not np.allclose(current_frequency, frequency, rtol=1e-9):
+        raise MeasureError(f"{stem.format(run='v|i')}: the two runs have different frequencies")
+    return frequency, injected_loop(voltage_ratio, current_ratio)
+
+
 def cmfb_figures(folder):
-    """Worst phase margin of each CMFB loop over the files that the deck wrote, named by phase (1 track,
-    0 hold) and code. CMFB2 is sampled onto its hold capacitor, so its loop is open in hold and is
-    judged in track only."""
+    """Worst phase margin of each CMFB loop over the runs that the deck wrote, named by loop, injection
+    (v or i), phase (1 track, 0 hold) and code. CMFB2 is sampled onto its hold capacitor, so its loop is
+    open in hold and is judged in track only."""
     expected = {
-        "pm_cmfb1_deg": [f"cmfb1_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)],
-        "pm_cmfb2_deg": [f"cmfb2_1_{code}.dat" for code in (0, 7)],
+        "pm_cmfb1_deg": [f"cmfb1_{{run}}_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)],
+        "pm_cmfb2_deg": [f"cmfb2_{{run}}_1_{code}.dat" for code in (0, 7)],
     }
     figures = {}
-    for name, files in expected.items():
+    for name, stems in expected.items():
         margins = []
-        for file in files:
-            frequency, (loop,) = read_complex(os.path.join(folder, file))
-            margins.append(phase_margin(frequency, loop)[0])
-            print(f"{file}: phase margin {margins[-1]:.1f} degrees")
+        for stem in stems:
+            frequency, loop = read_injections(folder, stem)
+            margin, crossover = phase_margin(frequency, loop)
+            margins.append(margin)
+            print(f"{stem.format(run='*')}: phase margin {margin:.1f} degrees at {crossover / 1e3:.1f} kHz")
         figures[name] = min(margins)
     return figures
 

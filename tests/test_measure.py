@@ -1,6 +1,7 @@
 import math
 import pathlib
 import shutil
+import subprocess
 import sys
 
 import numpy as np
@@ -459,14 +460,63 @@ def test_cmfb_worst_margin(folder):
     assert figures["pm_cmfb2_deg"] == pytest.approx(90 - math.degrees(math.atan(0.5)), abs=0.05)
 
 
-def test_cmfb_missing_file(tmp_path, capsys):
+def test_cmfb_voltage_run_alone_is_wrong():
+    # The 45 degree break of cmfb_a, whose 20 Mohm driver sees a 50 fF load: its voltage run alone
+    # reads far more margin than the loop has.
+    frequency, (voltage_ratio,) = loop("cmfb_a/cmfb1_v_1_7.dat")
+    assert measure.phase_margin(frequency, voltage_ratio)[0] > 60
+    frequency, combined = measure.read_injections(str(CASES / "cmfb_a"), "cmfb1_{run}_1_7.dat")
+    assert measure.phase_margin(frequency, combined)[0] == pytest.approx(45.0, abs=0.05)
+
+
+def test_injection_method_on_a_known_loop(tmp_path):
+    # tests/cases/loop_known.spice: T = gm1 gm2 Zm (Zx || Zy), 54.8 degrees at 25.9 kHz, run through
+    # ngspice with the testbench's break, its two injections and their ratios.
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    run = subprocess.run(["ngspice", "-b", str(CASES / "loop_known.spice")], cwd=tmp_path,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    frequency, combined = measure.read_injections(str(tmp_path), "loop_{run}.dat")
+    s = 2j * math.pi * frequency
+    driver = 20e6 / (1 + s * 20e6 * 20e-15)
+    load = 1e12 / (1 + s * 1e12 * 0.2e-12)
+    middle = 1e9 / (1 + s * 1e9 * 1e-12)
+    expected = 100e-9 * 100e-9 * middle * driver * load / (driver + load)
+    assert np.allclose(combined, expected, rtol=1e-4)
+    margin, crossover = measure.phase_margin(frequency, combined)
+    assert margin == pytest.approx(54.77, abs=0.05)
+    assert crossover == pytest.approx(25.87e3, rel=1e-3)
+    frequency, (voltage_ratio,) = measure.read_complex(str(tmp_path / "loop_v.dat"))
+    assert measure.phase_margin(frequency, voltage_ratio)[0] > margin + 30
+
+
+def test_injected_loop_extremes():
+    # A driver of no impedance takes all the injected current: the current ratio is infinite and
+    # the loop gain is the voltage ratio. Ratios that cancel give no loop gain.
+    voltage_ratio = np.array([10.0 - 5.0j, 0.5 + 0.1j])
+    assert measure.injected_loop(voltage_ratio, np.full(2, 1e15)) == pytest.approx(voltage_ratio, rel=1e-9)
+    with pytest.raises(MeasureError, match="cancel"):
+        measure.injected_loop(np.array([1.0 + 0j]), np.array([-3.0 + 0j]))
+
+
+@pytest.mark.parametrize("missing", ["cmfb2_i_1_7.dat", "cmfb1_v_0_0.dat"])
+def test_cmfb_missing_file(tmp_path, capsys, missing):
     folder = tmp_path / "cmfb"
     shutil.copytree(CASES / "cmfb_a", folder)
-    (folder / "cmfb2_1_7.dat").unlink()
+    (folder / missing).unlink()
     assert measure.main(["cmfb", str(folder)]) == 1
     output = capsys.readouterr()
     assert " = " not in output.out
     assert output.err.startswith("measure: ")
+
+
+def test_cmfb_runs_on_different_frequencies(tmp_path):
+    folder = tmp_path / "cmfb"
+    shutil.copytree(CASES / "cmfb_a", folder)
+    rows = (folder / "cmfb1_i_0_7.dat").read_text().splitlines()
+    (folder / "cmfb1_i_0_7.dat").write_text("\n".join(rows[:1] + rows[2:]) + "\n")
+    with pytest.raises(MeasureError, match="different frequencies"):
+        measure.cmfb_figures(str(folder))
 
 
 # NEXT CELL

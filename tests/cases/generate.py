@@ -467,18 +467,30 @@ def write_loops():
                   admittance_of(CSUM_FREQUENCY, 60e-15, 150e-15, 2e-9, ratio), ratio)
 
 
+def loaded_break(frequency, loop, resistance=20e6, load=50e-15):
+    """Voltage-run and current-run ratios of a break between a resistive driver and a capacitive load,
+    for a true loop gain loop. With r = Zdriver/Zload and the driver's open-circuit gain A = loop (1 + r),
+    the voltage run reads A + r and the current run (A + 1)/r."""
+    ratio = 2j * math.pi * frequency * resistance * load
+    gain = loop * (1 + ratio)
+    return gain + ratio, (gain + 1) / ratio
+
+
 def write_cmfb():
-    """CMFB loop files with a 130 kHz crossover, one pole frequency per file of each loop."""
+    """CMFB loop files with a 130 kHz true crossover, one pole frequency per break, each break loaded on
+    both sides, so that the voltage run alone reads a wrong margin. CMFB2's hold files must not count."""
     sets = {
         "cmfb_a": ([520e3, 130e3, 260e3, 390e3], [390e3, 260e3, 30e3, 30e3]),
         "cmfb_b": ([260e3, 390e3, 520e3, 130e3], [260e3, 390e3, 30e3, 30e3]),
     }
     for folder, (poles1, poles2) in sets.items():
-        names1 = [f"cmfb1_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)]
-        names2 = [f"cmfb2_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)]
-        for name, pole in list(zip(names1, poles1)) + list(zip(names2, poles2)):
-            write_complex(f"{folder}/{name}", f"CMFB loop, 130 kHz crossover, pole at {pole / 1e3:g} kHz",
-                          CMFB_FREQUENCY, first_order_loop(CMFB_FREQUENCY, 130e3, pole))
+        stems1 = [f"cmfb1_{{run}}_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)]
+        stems2 = [f"cmfb2_{{run}}_{track}_{code}.dat" for track in (1, 0) for code in (0, 7)]
+        for stem, pole in list(zip(stems1, poles1)) + list(zip(stems2, poles2)):
+            about = f"CMFB loop, 130 kHz crossover, pole at {pole / 1e3:g} kHz, 20 Mohm driver against 50 fF"
+            voltage_ratio, current_ratio = loaded_break(CMFB_FREQUENCY, first_order_loop(CMFB_FREQUENCY, 130e3, pole))
+            write_complex(f"{folder}/{stem.format(run='v')}", f"{about}, voltage run", CMFB_FREQUENCY, voltage_ratio)
+            write_complex(f"{folder}/{stem.format(run='i')}", f"{about}, current run", CMFB_FREQUENCY, current_ratio)
 
 
 # SIMULATED RECORD
