@@ -7,7 +7,7 @@
 .subckt vouris_open vdd vss clk in_p in_n out_p out_n trim2 trim1 trim0 x_p x_n xg_p xg_n cm1o cm1i cm2o cm2s cm2h
 xbias vdd vss trim0 trim1 trim2 vbn vbp vcp vbf vcm vouris_bias
 xphases clk s1 s1b s1d s1db s2 s2b s3 s3b s4 s4b vdd vss vouris_phases
-xgm1 vdd vss sum_p sum_n g_p g_n vbn vbp vcp vrefg cm1o cm1i vouris_gm1
+xgm1 vdd vss sum_p sum_n g_p g_n vbn vbp vcp vrefg cm1o cm1i s4 s4b vouris_gm1
 xgm2 vdd vss xg_p xg_n xc_p xc_n sum_p sum_n vbf vbn vcm vrefg cm2o cm2h vouris_gm2
 
 * PLATE RESISTORS

@@ -1,5 +1,5 @@
 * Folded-cascode first stage and CMFB1
-.subckt vouris_gm1 vdd vss sum_p sum_n g_p g_n vbn vbp vcp vrefg cm1o cm1i
+.subckt vouris_gm1 vdd vss sum_p sum_n g_p g_n vbn vbp vcp vrefg cm1o cm1i s4 s4b
 
 * INPUT PAIR
 XMI_p f_p sum_p t vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 50 nA near weak inversion for about 1.4 uS, which damps the loop with a holding cell before it, 64 um2 for offset
@@ -89,8 +89,10 @@ XMQ_n8 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1
 
 * CMFB1
 * Low-threshold pfet pairs, because g sits near 0.65 V and a standard pfet leaves the tails no room at 1.4 V.
-* The diode and the controlled sinks are narrow so that their pole stays well above the loop crossover
-* in hold, when S2 has taken the hold capacitor off g.
+* The 2 nA diode and the sixteen sink gates put a pole near 50 kHz on cm1o. In hold, with the hold
+* capacitor off g, the crossover rises above it (about 230 kHz at tt), so XCF carries g's common mode
+* straight onto cm1o in hold. XSF leaves XCF floating in track, because capacitance on g in track
+* worsens the hold that follows an overload track.
 XMUT_p u_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 nA tail
 XMUT_n u_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUS_p vss g_p u_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,10 +101,15 @@ XMUS_n vss g_n u_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMUR_n cm1o vrefg u_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUD1 cm1o cm1o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2 nA in two units, the length of the sinks it mirrors into
 XMUD2 cm1o cm1o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCF_p g_p cf_p sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 10 fF, about 65 degrees in hold; 5 fF left 41 over mismatch
+XCF_n g_n cf_n sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; bottom plates on cf, off the signal path
+XSF_p cf_p cm1o s4 s4b vdd vss vouris_switch
+XSF_n cf_n cm1o s4 s4b vdd vss vouris_switch
 
 * WIRE LOAD ESTIMATES
 Cw_g_p g_p vss 2f
 Cw_g_n g_n vss 2f
 Cw_f_p f_p vss 2f
 Cw_f_n f_n vss 2f
+Cw_cm1o cm1o vss 2f
 .ends vouris_gm1

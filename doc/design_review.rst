@@ -298,7 +298,7 @@ Review of the landed channel
 ----------------------------
 
 The channel of 3aee7a9 was run above full scale and against the way a part is trimmed and powered.
-Each case below was seen in a testbench run on a copy. W1, W7, W9 and W10 are fixed in this
+Each case below was seen in a testbench run on a copy. W1, W7, W9, W10 and W11 are fixed in this
 revision, with the overload hold of W1's ringing row still open; W2 is built with its row open; W3 to W6
 and W8 are the next piece of work. Every open item stands in signoff/pending.
 
@@ -384,6 +384,11 @@ and W8 are the next piece of work. Every open item stands in signoff/pending.
      - The model fault is now a slip in the circuit itself, the current bounds 1.25 um wide in the
        netlist and the drawing alike, so that only a row can catch it.
      - The fault entry on spec:dynamic_range in signoff/vouris.toml, run by ``signoff run``.
+   * - W11
+     - CMFB1 had 19 to 21 degrees in hold; the voltage-only probe read 100.
+     - Blocks stability
+     - 10 fF from each g, switched onto cm1o in hold. Its review's overload case was run.
+     - cmfb1_phase_margin, cmfb1_margin_mismatch, hold_ringing.
 
 Review of the hand-over revision
 --------------------------------

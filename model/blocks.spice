@@ -92,7 +92,7 @@ eo_p od_p ocm odiff 0 0.5
 eo_n od_n ocm odiff 0 -0.5
 vo_p o_p od_p dc 0
 vo_n o_n od_n dc 0
-xgm1 vdd 0 i1_p i1_n o_p o_n vbn vbp vcp vrefg cm1 cm1 vouris_gm1
+xgm1 vdd 0 i1_p i1_n o_p o_n vbn vbp vcp vrefg cm1 cm1 0 vdd vouris_gm1
 ho_p n1_p 0 vo_p 1
 ho_n n1_n 0 vo_n 1
 

@@ -90,7 +90,7 @@ The rest of the channel is unchanged, and the rework was checked against the tes
 | cmfb.pm_cmfb2_deg | at least 45 | 93.5 / 96.6 / 91.9 | 93.6 / 97.0 / 92.2 |
 | startup.start_us | at most 1000 us | 6.8 / 24.0 / 0 | 31.5 / 55.9 / 0 |
 
-The loaded margins are from benches/measure.py's loaded figures. The CMFB margins before are those of 24a97cf, whose gm1 and gm2 are the same. The quiescent current rises by 10 nA for the local diode and by 8 nA because the fold, no longer short of headroom, delivers its full current.
+The loaded margins are from benches/measure.py's loaded figures. The CMFB margins before are those of 24a97cf, whose gm1 and gm2 are the same. Both CMFB margins in this table were read by voltage injection alone, which leaves out the pole of cm1o in hold (failure note on the CMFB1 hold margin). The quiescent current rises by 10 nA for the local diode and by 8 nA because the fold, no longer short of headroom, delivers its full current.
 
 ## Budget after the rework
 
