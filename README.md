@@ -31,7 +31,7 @@ Currents are differential: i_d = i_p - i_n, and a 4 nA input is 4 nA peak of i_d
 
 ## Results
 
-The table lists every row of the specification and the project's own rows, as the Vouris datasheet does under Figures. tools/datasheet.py writes both tables from the values.csv that signoff leaves, and the line above the table names the run. The trim and model testbenches run at the code that the trim procedure picks at their corner, the quiescent current row at code 7, and the other testbenches at code 4.
+The table lists every row of the specification and the project's own rows, as the Vouris datasheet does under Figures. tools/datasheet.py writes both tables from the values.csv that signoff leaves, and the line above the table names the run. The trim and model testbenches run at the code that the trim procedure picks at their corner, the quiescent current row at code 7, and the other testbenches at code 4, where the THD at slow_cold depends on the phase of the 1 kHz input to the clock and misses -34 dB at some phases, while the row is met at the code that the trim procedure picks.
 
 <!-- figure table: begin, written by tools/datasheet.py -->
 

@@ -174,4 +174,4 @@ The offset row is met at 91.3 pA, worst of 30 samples at tt, but the worst of 30
 
 Figures and curves that name runs before the hand-over revision describe the circuit before it.
 
-The thd row is judged at code 4 and reads -35.0 dB at slow_cold, 1.0 dB inside the limit. At the code that the trim procedure picks there (7) the same circuit reads -40.9 dB (transistor record of the model testbench, 2026-12-23).
+At code 4 the THD at slow_cold depends on the phase of the 1 kHz input to the clock and misses -34 dB at some phases, while the row is met at the code that the trim procedure picks there (7), where the model testbench's transistor record reads -40.9 dB (signoff sim on the circuit of f1b3c8d, 2026-12-24).
