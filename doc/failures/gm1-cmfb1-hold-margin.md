@@ -22,4 +22,4 @@ Attempts, from the cmfb testbench on copies at the three corners (eight mismatch
 | 10 fF to vss, in hold only | | | 30.1 % | |
 | 10 fF to cm1o, in hold only | 64.7 to 65.2 deg | | 31.0 % | |
 
-The capacitors always connected were built first (10 fF), and they took the hold after a 40 nA track at slow_cold from 30.2 % to 35.2 %. The last three rows show why: capacitance on g in track changes the overload hold, and in hold it does not. Resizing alone could not mend the loop: with a fixed mirror ratio the crossover and the pole of cm1o both scale with the CMFB1 current, and a lower ratio narrows the window of the CMFB1 sinks (failure note on the gm1 output window). Doubling the CMFB1 tails and the diode width moved g's level, held 24.1 degrees at slow_cold, and left the loop saturated in eight of the twenty-four mismatch samples.
+The capacitors always connected were tried first (10 fF), and they took the hold after a 40 nA track at slow_cold from 30.2 % to 35.2 %. The last three rows show why: capacitance on g in track changes the overload hold, and in hold it does not. Resizing alone could not mend the loop: with a fixed mirror ratio the crossover and the pole of cm1o both scale with the CMFB1 current, and a lower ratio narrows the window of the CMFB1 sinks (failure note on the gm1 output window). Doubling the CMFB1 tails and the diode width moved g's level, held 24.1 degrees at slow_cold, and left the loop saturated in eight of the twenty-four mismatch samples.
