@@ -47,67 +47,58 @@ set num_threads=1
 * INJECTIONS
 * For each break, tv is the voltage ratio across the source and ti the current ratio at the node:
 * with 1 A injected, -i(source) flows into the control side and 1 + i(source) comes from the output
-* side. Files are named by loop, run, phase (1 track, 0 hold) and code. CMFB2 is sampled by S2 and
+* side. Files are named by loop, run, phase (trackdc 1 track, 0 hold) and code. The hold run ties the
+* plates and the CMFB2 control to the values of the track run before it. CMFB2 is sampled by S2 and
 * open in hold, so it is run in track only.
 foreach code 0 7
   alterparam code=$code
+  foreach trackdc 1 0
+    alterparam trackdc=$trackdc
+    if $trackdc eq 1
+      alterparam rset=1e16
+      reset
+      op
+      let plate_p = v(xdut.x_p)
+      let plate_n = v(xdut.x_n)
+      let control = v(xdut.cm2h)
+      set plate_p = "$&plate_p"
+      set plate_n = "$&plate_n"
+      set control = "$&control"
+      echo "code $code tracked: plates $plate_p $plate_n V, CMFB2 control $control V"
+    else
+      alterparam vplate_p=$plate_p
+      alterparam vplate_n=$plate_n
+      alterparam vcmfb=$control
+      alterparam rset=1
+      reset
+    end
 
-  * TRACK
-  alterparam trackdc=1
-  alterparam rset=1e16
-  reset
-  op
-  let plate_p = v(xdut.x_p)
-  let plate_n = v(xdut.x_n)
-  let control = v(xdut.cm2h)
-  set plate_p = "$&plate_p"
-  set plate_n = "$&plate_n"
-  set control = "$&control"
-  echo "code $code tracked: plates $plate_p $plate_n V, CMFB2 control $control V"
+    alter @v.xdut.vinject1[acmag] = 1
+    ac dec 20 10 100meg
+    let tv = -v(xdut.cm1o)/v(xdut.cm1i)
+    wrdata cmfb1_v_{$trackdc}_{$code}.dat tv
+    alter @v.xdut.vinject1[acmag] = 0
 
-  alter @v.xdut.vinject1[acmag] = 1
-  ac dec 20 10 100meg
-  let tv = -v(xdut.cm1o)/v(xdut.cm1i)
-  wrdata cmfb1_v_1_{$code}.dat tv
-  alter @v.xdut.vinject1[acmag] = 0
+    alter @i.xdut.iinject1[acmag] = 1
+    ac dec 20 10 100meg
+    let ti = -(1 + i(v.xdut.vinject1))/i(v.xdut.vinject1)
+    wrdata cmfb1_i_{$trackdc}_{$code}.dat ti
+    alter @i.xdut.iinject1[acmag] = 0
 
-  alter @i.xdut.iinject1[acmag] = 1
-  ac dec 20 10 100meg
-  let ti = -(1 + i(v.xdut.vinject1))/i(v.xdut.vinject1)
-  wrdata cmfb1_i_1_{$code}.dat ti
-  alter @i.xdut.iinject1[acmag] = 0
+    if $trackdc eq 1
+      alter @v.xdut.vinject2[acmag] = 1
+      ac dec 20 10 100meg
+      let tv = -v(xdut.cm2o)/v(xdut.cm2s)
+      wrdata cmfb2_v_1_{$code}.dat tv
+      alter @v.xdut.vinject2[acmag] = 0
 
-  alter @v.xdut.vinject2[acmag] = 1
-  ac dec 20 10 100meg
-  let tv = -v(xdut.cm2o)/v(xdut.cm2s)
-  wrdata cmfb2_v_1_{$code}.dat tv
-  alter @v.xdut.vinject2[acmag] = 0
-
-  alter @i.xdut.iinject2[acmag] = 1
-  ac dec 20 10 100meg
-  let ti = -(1 + i(v.xdut.vinject2))/i(v.xdut.vinject2)
-  wrdata cmfb2_i_1_{$code}.dat ti
-  alter @i.xdut.iinject2[acmag] = 0
-
-  * HOLD
-  alterparam vplate_p=$plate_p
-  alterparam vplate_n=$plate_n
-  alterparam vcmfb=$control
-  alterparam trackdc=0
-  alterparam rset=1
-  reset
-
-  alter @v.xdut.vinject1[acmag] = 1
-  ac dec 20 10 100meg
-  let tv = -v(xdut.cm1o)/v(xdut.cm1i)
-  wrdata cmfb1_v_0_{$code}.dat tv
-  alter @v.xdut.vinject1[acmag] = 0
-
-  alter @i.xdut.iinject1[acmag] = 1
-  ac dec 20 10 100meg
-  let ti = -(1 + i(v.xdut.vinject1))/i(v.xdut.vinject1)
-  wrdata cmfb1_i_0_{$code}.dat ti
-  alter @i.xdut.iinject1[acmag] = 0
+      alter @i.xdut.iinject2[acmag] = 1
+      ac dec 20 10 100meg
+      let ti = -(1 + i(v.xdut.vinject2))/i(v.xdut.vinject2)
+      wrdata cmfb2_i_1_{$code}.dat ti
+      alter @i.xdut.iinject2[acmag] = 0
+    end
+  end
 end
 .endc
 .end
