@@ -75,7 +75,7 @@ A row with mismatch samples gives the worst of them, and a blank figure is a cor
 Other figures, each with its run:
 
 - The hand-over revision (design review W1) put a 3 Mohm xhigh_po resistor in series with each hold capacitor, lowered the class-AB current bound to 10.6, 13.2 and 17.5 nA (slow_cold, tt, fast_hot) and widened the top of the trim range. The lowest loaded margin from 0 up to the bound reads 52.1 degrees at slow_cold and 48.4 at fast_hot (signoff sim loaded, vouris_gm2 extracted, 2026-12-23), against -19 degrees at 16 nA on the circuit before. The hold after a 40 nA track still moves (hold_ringing, pending), and the step pattern after a 40 nA track needs 3 periods at slow_cold (overload_recovery, pending). A junction diode from vss to each plate resistor's top plate keeps the kit's xhigh_po body off its negative branch, which had run the thd testbench away at slow_cold and code 7 (failure note on the plate resistor runaway).
-- CMFB1 has 65.1, 65.2 and 64.7 degrees in hold at tt, slow_cold and fast_hot (signoff sim cmfb, 2026-12-24, from a voltage and a current injection at its break, combined). In hold a 10 fF capacitor from each g is switched onto CMFB1's control node, past the pole that the 2 nA diode makes there with the sink gates. Read by the voltage injection alone, the loop had passed at 100 degrees with 19 to 21 in fact (failure note on the CMFB1 hold margin).
+- CMFB1 has 65.1, 65.2 and 64.7 degrees in hold at tt, slow_cold and fast_hot (signoff sim cmfb, 2026-12-24, transistors with vouris_gm2 extracted and the other blocks schematic, from a voltage and a current injection at its break, combined). In hold a 10 fF capacitor from each g is switched onto CMFB1's control node, past the pole that the 2 nA diode makes there with the sink gates. Read by the voltage injection alone, the loop had passed at 100 degrees with 19 to 21 in fact (failure note on the CMFB1 hold margin).
 - The trim procedure picks code 5 at tt, 7 at slow_cold and 3 at fast_hot, from readings of 4.45, 8.14 and 1.89 % at code 4, by a rule refitted to the recorded sweeps (doc/trim.md).
 - Transistor THD against amplitude at the trimmed codes (`make thd-curve`, doc/results/thd_amplitude.csv, 2026-12-23, circuit with the plate-resistor diodes, extracted): -42.5, -40.0, -24.7, -16.7 and -8.3 dB at 4, 8, 12, 16 and 24 nA at tt; -40.9, -38.7, -17.6, -8.9 and -7.6 dB at slow_cold; -42.2, -39.8, -39.3 and -21.6 dB at 4 to 16 nA at fast_hot, where the 24 nA run stopped with a time step too small in the next cell's phase generator (recorded in the table, and the target fails).
 - The model (model/, doc/model.md) takes the class-AB stage from its own rail-to-rail block transfer and carries the plate resistors and the next cell's loop. At its own -34 dB input the transistors read 2.10, 3.01 and 12.74 dB from -34 dB at tt, slow_cold and fast_hot (thd_limit_confirm, pending with three attempts), because the flipped follower recovers slowly once the held current passes the class-AB corner.

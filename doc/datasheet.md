@@ -165,12 +165,12 @@ vouris_gm2 as drawn by layout/vouris_gm2.py, 127.7 um by 75.1 um, with the class
 These stand in the pending list, with the best figures we have.
 
 - The hold after a 40 nA track moves by 31 % of the held value over its last 20 us at slow_cold and by 1.02 % at tt (hold_ringing, 1 %), while the holds up to and at the current bound stay within 0.54 %. The overload charges the summing nodes, whose charge goes into the next cell when the hold begins, and the step pattern after it needs 3 periods at slow_cold (overload_recovery, 2) (failure note on the overload hold).
-- One mismatch sample of 30 at tt reads a held gain error of 2.63 % (held_gain, 2 %). In that draw gm1's output branch carries no more than the fixed sinks under g, so g tracks at 0.10 V, the low edge of the CMFB1 window. The same edge leaves one of ten samples of the cmfb testbench at slow_cold with no loop to measure (cmfb1_margin_mismatch), while the others read 53.4 degrees or more (signoff/pending, cmfb1_window).
+- One mismatch sample of 30 at tt reads a held gain error of 2.63 % (held_gain, 2 %, signoff sim offset of 2026-12-24, transistors with vouris_gm2 extracted and the other blocks schematic). In that draw gm1's output branch carries no more than the fixed sinks under g, so g tracks at 0.10 V, the low edge of the CMFB1 window. The same edge leaves one of ten samples of the cmfb testbench at slow_cold with no loop to measure (cmfb1_margin_mismatch), while the others read 53.4 degrees or more (signoff/pending, cmfb1_window).
 - At the model's own -34 dB input the transistors read 2.1, 3.0 and 12.7 dB from -34 dB at tt, slow_cold and fast_hot (thd_limit_confirm, 3 dB), because the flipped follower recovers slowly once the held current passes the class-AB corner (doc/model.md).
 - At slow_cold, outside the CI samples, 3 of 30 samples of another draw read held gain errors of 3.3 to 21 %, with the plates near 0.25 to 0.45 V and the held value drooping through the hold (signoff/pending, held_gain_slow_cold).
 - Headroom is short at ff, 1.4 V and 70 C, a crossing of the specification's ranges outside the three corners. The flipped followers XMF3 keep 116 mV and their feedback devices XMFF 122 mV, against 4 UT + 50 mV = 168 mV (make headroom, 2026-12-23). The two drain-source voltages add up to about the Vgs of XMFF. Moving XMFF to L = 2 um, for the function row at slow_cold, took 24 mV from XMF3, and a thick-oxide XMFF met the rule but cost the thd row its margin at slow_cold.
 
-The offset row is met at 91.3 pA, worst of 30 samples at tt, but the worst of 30 read 102.9 pA on the draws of the circuit before the CMFB1 capacitors, so it holds without margin.
+The offset row is met at 91.3 pA, worst of 30 samples at tt (the table's run, transistors), but the worst of 30 read 102.9 pA on the draws of the circuit before the CMFB1 capacitors, so it holds without margin.
 
 Figures and curves that name runs before the hand-over revision describe the circuit before it.
 

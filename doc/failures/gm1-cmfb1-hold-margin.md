@@ -6,7 +6,7 @@ The cmfb testbench had passed this loop at 100 to 106 degrees. It broke the loop
 
 Fix: a cap_mim_m3_1 of 10 fF from each g to its own node, which a minimum transmission gate on the S4 phase joins to cm1o in hold. The common mode of g then reaches cm1o through the capacitors above the zero that they make with the sense pair, and the pole of cm1o no longer adds its lag at the crossover. In track the gates are open and the capacitors float, so g carries about 1 fF more and the track loop is as before.
 
-With the fix the cmfb testbench reads 65.1, 65.2 and 64.7 degrees in hold and 72.9 to 78.1 in track (signoff sim of every testbench on the circuit with the switched capacitors, 2026-12-24). The 2 mV step in hold now overshoots by 9 to 11 % and stays within 1 % of its final move after 4.9, 8.9 and 3.1 us at tt, slow_cold and fast_hot, against 19.3, 34.0 and 11.1 us before (transients on copies of the cmfb testbench, code 7). In an overload track g_n falls far enough to pull its floating node below vss, where the open switch conducts, so the capacitor is not fully floating then; hold_ringing still reads 1.02, 30.98 and 0.71 % against 1.06, 30.19 and 2.25 % before.
+With the fix the cmfb testbench reads 65.1, 65.2 and 64.7 degrees in hold and 72.9 to 78.1 in track (signoff sim of every testbench on the circuit with the switched capacitors, 2026-12-24, vouris_gm2 extracted and the other blocks schematic, as in every figure of this note). The 2 mV step in hold now overshoots by 9 to 11 % and stays within 1 % of its final move after 4.9, 8.9 and 3.1 us at tt, slow_cold and fast_hot, against 19.3, 34.0 and 11.1 us before (transients on copies of the cmfb testbench, code 7). In an overload track g_n falls far enough to pull its floating node below vss, where the open switch conducts, so the capacitor is not fully floating then; hold_ringing still reads 1.02, 30.98 and 0.71 % against 1.06, 30.19 and 2.25 % before.
 
 The new instances carry mismatch, so every later device in the mismatch runs is drawn afresh. On the new draws the offset reads 91.3 pA, and sample 14 reads a held gain error of 2.63 %, a draw at the low edge of the CMFB1 window that reads 8.74 % on the same draws with the capacitors shrunk to nothing (signoff/pending, held_gain and cmfb1_window).
 
