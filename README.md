@@ -106,7 +106,7 @@ Longer runs are make targets whose results are committed:
 - `make thd-curve` runs the thd testbench at 4, 8, 12, 16 and 24 nA at each corner, at the code that the trim procedure picks there, and writes doc/results/thd_amplitude.csv.
 - `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots), with the transistor THD curve of doc/results/thd_amplitude.csv.
 
-CI (`.ci/run`) installs the Python packages, runs `make sim` and then `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone with an empty HOME (2026-12-24, 8 cores, commit 9a8762f) took 31 min 45 s of wall time, a little over the 30 minutes that CI aims at, of which `make sim` took 42 s and `make test` 1861 s. It passed 351 pytest cases, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (hold_ringing, thd_limit_confirm, overload_recovery, held_gain and cmfb1_margin_mismatch, listed in signoff/pending), and exited 0. `make test` alone took 791 s.
+CI (`.ci/run`) installs the Python packages, runs `make sim` and then `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone beside the project with an empty HOME (2026-12-24, 8 cores, commit 1ee5c40) took 28 min 32 s of wall time, of which `make sim` took 42 s and `make test` 1669 s. It passed 351 pytest cases and the lock comparison, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (hold_ringing, thd_limit_confirm, overload_recovery, held_gain and cmfb1_margin_mismatch, listed in signoff/pending), and exited 0. `make test` alone took 791 s.
 
 ## Layout of the project
 
