@@ -35,6 +35,8 @@ save @m.xdut.xcore.xgm1.xms_n1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xgm1.
 * cascodes and output sinks
 save @m.xdut.xcore.xgm1.xmc_p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xgm1.xmc_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xgm1.xmc_n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xgm1.xmc_n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xgm1.xmck_p.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xgm1.xmck_p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xcore.xgm1.xmck_n.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xcore.xgm1.xmck_n.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xcore.xgm1.xmk_p1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm1.xmk_p1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xgm1.xmk_n1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm1.xmk_n1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcore.xgm1.xmq_p1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm1.xmq_p1.msky130_fd_pr__nfet_01v8[vdsat]

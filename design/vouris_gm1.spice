@@ -28,11 +28,40 @@ XMT19 t vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 XMT20 t vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FOLDED CASCODE
-* The folding sources mirror a local diode fed by two tail units, so the fold tracks the tail within
-* this cell. Mirrored from vbp, a few millivolts between the bias block's own mirrors could leave the
-* fold below the tail, and the cell railed g low and latched with its neighbour.
-XMSR1 vfold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two tail units, 10 nA into the diode
-XMSR2 vfold vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The folding sources mirror a local diode fed from vbn, so the fold tracks the tail within this cell.
+* Mirrored from vbp, a few millivolts between the bias block's own mirrors could leave the fold below
+* the tail, and the cell railed g low and latched with its neighbour. The feed is seven strings of four
+* tail units in series: about the current of two units with fourteen times their area, because the
+* output branch is the small difference of the fold and the tail, and two single feed units moved it
+* by 2 nA rms, which left g railed in some draws (failure note on the gm1 output window).
+XMSR_a1 fd_a1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tail unit; a string of four carries about 0.3 of a unit, 9.9 nA in all at tt
+XMSR_a2 fd_a2 vbn fd_a1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_a3 fd_a3 vbn fd_a2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_a4 vfold vbn fd_a3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_b1 fd_b1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_b2 fd_b2 vbn fd_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_b3 fd_b3 vbn fd_b2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_b4 vfold vbn fd_b3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_c1 fd_c1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_c2 fd_c2 vbn fd_c1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_c3 fd_c3 vbn fd_c2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_c4 vfold vbn fd_c3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_d1 fd_d1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_d2 fd_d2 vbn fd_d1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_d3 fd_d3 vbn fd_d2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_d4 vfold vbn fd_d3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_e1 fd_e1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_e2 fd_e2 vbn fd_e1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_e3 fd_e3 vbn fd_e2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_e4 vfold vbn fd_e3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_f1 fd_f1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_f2 fd_f2 vbn fd_f1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_f3 fd_f3 vbn fd_f2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_f4 vfold vbn fd_f3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_g1 fd_g1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_g2 fd_g2 vbn fd_g1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_g3 fd_g3 vbn fd_g2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR_g4 vfold vbn fd_g3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSD1 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two folding units
 XMSD2 vfold vfold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The folding gates follow vdd up the supply ramp, and 10 nA alone took 150 us to pull them down.
@@ -66,26 +95,31 @@ XMS_n11 f_n vfold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.
 XMS_n12 f_n vfold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC_p g_p vcp f_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low threshold, so the long folding sources keep 0.45 V at slow_cold and stay saturated
 XMC_n g_n vcp f_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK_p1 g_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units, a fixed 5.4 nA of the 12.5 nA output branch at tt, so the CMFB1 sinks stay near their balance
-XMK_p2 g_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK_n1 g_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMK_n2 g_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMQ_p1 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CMFB1 share, 7 nA in eight diode units; L=4 halves the threshold spread of L=1, which was a fifth of the held offset
-XMQ_p2 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_p3 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_p4 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_p5 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_p6 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_p7 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_p8 g_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n1 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n2 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n3 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n4 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n5 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n6 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n7 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQ_n8 g_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The sinks sit under a cascode whose gate is the CMFB1 reference, because their output conductance
+* set gm1's DC gain near 600: the summing nodes of the held cell and of the next cell then moved by
+* about 0.3 mV between track and hold at 4 nA, a held gain error of about 0.8 % without mismatch.
+XMCK_p g_p vrefg gk_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; low threshold and wide, so the sinks keep about 0.2 V at fast_hot with g at vrefg
+XMCK_n g_n vrefg gk_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK_p1 gk_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units, a fixed 3.5 nA of the 11.3 nA output branch at tt; L=15 sets the branch midway in the CMFB1 sinks' range at slow_cold
+XMK_p2 gk_p vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK_n1 gk_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMK_n2 gk_n vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQ_p1 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; CMFB1 share, about 8 nA in eight diode units; L=4 halves the threshold spread of L=1, which was a fifth of the held offset
+XMQ_p2 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_p3 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_p4 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_p5 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_p6 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_p7 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_p8 gk_p cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n1 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n2 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n3 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n4 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n5 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n6 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n7 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMQ_n8 gk_n cm1i vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CMFB1
 * Low-threshold pfet pairs, because g sits near 0.65 V and a standard pfet leaves the tails no room at 1.4 V.
@@ -101,8 +135,8 @@ XMUS_n vss g_n u_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMUR_n cm1o vrefg u_n vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMUD1 cm1o cm1o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 2 nA in two units, the length of the sinks it mirrors into
 XMUD2 cm1o cm1o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCF_p g_p cf_p sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 10 fF, about 65 degrees in hold; 5 fF left 41 over mismatch
-XCF_n g_n cf_n sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; bottom plates on cf, off the signal path
+XCF_p g_p cf_p sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; 15 fF, about 65 degrees in hold; 10 fF left 43 over mismatch once the sinks were cascoded
+XCF_n g_n cf_n sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 ; bottom plates on cf, off the signal path
 XSF_p cf_p cm1o s4 s4b vdd vss vouris_switch
 XSF_n cf_n cm1o s4 s4b vdd vss vouris_switch
 

@@ -525,7 +525,7 @@ named.
      - Built. The kit's diode has no mismatch parameters, so the mismatch samples of every other
        device are drawn as before. The diode pair's mismatched devices shifted those draws, and
        the new draws held 954 pA at fast_hot in one sample from the CMFB1 output window (failure
-       note on the gm1 output window, pending cmfb1_window).
+       note on the gm1 output window, since mended by the feed strings).
      - offset and held_gain, 30 samples, every corner, and the runs with seeds 2 and 3 at tt and
        fast_hot (worst 82.9 pA, 1.77 %).
    * - K7

@@ -55,6 +55,8 @@ DEVICES = [
     ("vouris_gm1", "folding source", units("XMS_n", 12), "xms_n1"),
     ("vouris_gm1", "cascode", ["XMC_p"], "xmc_p"),
     ("vouris_gm1", "cascode", ["XMC_n"], "xmc_n"),
+    ("vouris_gm1", "sink cascode", ["XMCK_p"], "xmck_p"),
+    ("vouris_gm1", "sink cascode", ["XMCK_n"], "xmck_n"),
     ("vouris_gm1", "output sink", units("XMK_p", 2), "xmk_p1"),
     ("vouris_gm1", "output sink", units("XMK_n", 2), "xmk_n1"),
     ("vouris_gm1", "CMFB1 sink", units("XMQ_p", 8), "xmq_p1"),

@@ -67,35 +67,35 @@ The trim pins set the class-AB bias IB2 in eighths of nominal, from 2/8 at code 
 
 <!-- figure table: begin, written by tools/datasheet.py -->
 
-Figures from signoff sim of every testbench on the circuit of f1b3c8d, 2026-12-24.
+Figures from signoff sim of every testbench on the circuit with the sink cascodes, the feed strings and 15 fF CMFB1 capacitors, 2026-12-24.
 
 | Row | What it is | Limit | tt | slow_cold | fast_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.836 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.836 | 1.72 | 0.725 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.5 | -35.0 | -44.0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| function_typical | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale, typical corner | at most 2 % | 0.474 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| function | Held value against sampled input, step pattern up to 4 nA, of 4 nA full scale | at most 2 % | 0.474 | 1.52 | 0.264 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| thd | THD of the held output, 4 nA differential, 1 kHz input, 10 kS/s, extracted core | at most -34 dB | -39.7 | -35.1 | -44.2 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | settling | Settling of a 4 nA step to 0.5% from the start of track, after trim | at most 40 us | 35 | 40 | 35 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| phase_margin_idle | Sampling-loop phase margin in track, 0 nA held current, trimmed code | at least 45 deg | 86.1 | 87.2 | 85.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| phase_margin_held | Sampling-loop phase margin in track, 4 nA held current, trimmed code | at least 45 deg | 85.9 | 87.5 | 84.0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 91.3 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| quiescent_current | Quiescent supply current at 1.6 V, clock running, no input, highest trim code | at most 200 nA | 174.4 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 50.7 | 50.4 | 52.2 | model | met |
-| dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 50.7 | 50.4 | 52.2 | model | stretch, missed at tt, slow_cold, fast_hot |
-| model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 0.181 | 0.46 | 0.112 | model | met |
-| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 65.1 | 65.2 | 64.7 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| cmfb2_phase_margin | Class-AB stage CMFB loop phase margin, worst trim code | at least 45 deg | 87.7 | 90.3 | 86.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 36.7 | 54.8 | 16.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| phase_margin_idle | Sampling-loop phase margin in track, 0 nA held current, trimmed code | at least 45 deg | 86.1 | 87.3 | 85.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| phase_margin_held | Sampling-loop phase margin in track, 4 nA held current, trimmed code | at least 45 deg | 86.0 | 87.7 | 84.1 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| offset | Held differential offset, untrimmed, worst of the mismatch samples | at most 100 pA | 91.1 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| quiescent_current | Quiescent supply current at 1.6 V, clock running, no input, highest trim code | at most 200 nA | 171.6 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| dynamic_range | Dynamic range from the -34 dB THD input to the held noise estimated from .noise (model) | at least 48 dB | 50.7 | 50.5 | 52.3 | model | met |
+| dynamic_range_stretch | Stretch dynamic range (model) | at least 54 dB | 50.7 | 50.5 | 52.3 | model | stretch, missed at tt, slow_cold, fast_hot |
+| model_agreement | Model THD against transistor THD, 4 nA, 1 kHz, same corner | at most 3 dB | 0.223 | 0.5 | 0.172 | model | met |
+| cmfb1_phase_margin | First-stage CMFB loop phase margin, worst trim code | at least 45 deg | 65.9 | 66.8 | 64.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| cmfb2_phase_margin | Class-AB stage CMFB loop phase margin, worst trim code | at least 45 deg | 88.1 | 91.1 | 86.7 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| startup | Time from the supply reaching its final value until the reference current is within 5% of the operating point forced by .nodeset, worse of a 100 us and a 10 ms ramp | at most 1000 us | 39.3 | 67.4 | 14.2 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_min (own) | Shortest gap between consecutive switch events of the phase generator | at least 10 ns | 23.8 | 43 | 13.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | phase_gap_max (own) | Longest gap between consecutive switch events of the phase generator | at most 200 ns | 36.1 | 65.8 | 20 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 2.62 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, pending |
-| next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.249 | 1.02 | 0.309 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| cmfb1_margin_mismatch (own) | First-stage CMFB loop phase margin, worst of track and hold at codes 0 and 7, worst of the mismatch samples | at least 45 deg |  |  |  | transistors, vouris_gm2 extracted, other blocks schematic | not measured, pending |
-| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 79.9 | 78.7 | 79.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| loaded_margin_range (own) | Lowest phase margin of a tracking cell's loop while the cell before it holds 0 nA up to the current bound in 1 nA steps and at 97 % of the bound, both signs at 4 nA, 7 nA and the top level | at least 45 deg | 50.9 | 52.1 | 48.3 | transistors, vouris_gm2 extracted, other blocks schematic | met |
-| hold_ringing (own) | Peak-to-peak swing of the held current over the last 20 us of each hold, of the held value, worst of the holds after +8, -12, +16, -20 and +40 nA | at most 1 % | 1.02 | 31.0 | 0.709 | transistors, vouris_gm2 extracted, other blocks schematic | missed at tt, slow_cold, pending |
-| thd_limit_confirm (own) | Transistor THD at the model's -34 dB input, trimmed code, distance from -34 dB | at most 3 dB | 2.11 | 3.02 | 12.7 | model | missed at slow_cold, fast_hot, pending |
-| overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 2 | 3 | 1 | transistors, vouris_gm2 extracted, other blocks schematic | missed at slow_cold, pending |
-| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.013 | 0.00651 | 0.00285 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| held_gain (own) | Held gain error from the +4 nA and -4 nA samples, worst of the mismatch samples | at most 2 % | 1.19 |  |  | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| next_cell_function (own) | Held value of the next cell against the device's held value that it sampled, step pattern, of 4 nA full scale | at most 2 % | 0.449 | 0.542 | 0.609 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| cmfb1_margin_mismatch (own) | First-stage CMFB loop phase margin, worst of track and hold at codes 0 and 7, worst of the mismatch samples | at least 45 deg | 56.4 | 58.3 | 54.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| loaded_phase_margin (own) | Phase margin of a tracking cell's loop while the cell before it holds 0, +4 and -4 nA, lowest of the three | at least 45 deg | 80.0 | 79.0 | 79.9 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| loaded_margin_range (own) | Lowest phase margin of a tracking cell's loop while the cell before it holds 0 nA up to the current bound in 1 nA steps and at 97 % of the bound, both signs at 4 nA, 7 nA and the top level | at least 45 deg | 50.8 | 52.2 | 48.4 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| hold_ringing (own) | Peak-to-peak swing of the held current over the last 20 us of each hold, of the held value, worst of the holds after +8, -12, +16, -20 and +40 nA | at most 1 % | 0.797 | 26.8 | 1.22 | transistors, vouris_gm2 extracted, other blocks schematic | missed at slow_cold, fast_hot, pending |
+| thd_limit_confirm (own) | Transistor THD at the model's -34 dB input, trimmed code, distance from -34 dB | at most 3 dB | 0.512 | 1.90 | 8.84 | model | missed at fast_hot, pending |
+| overload_recovery (own) | Periods after one track at 40 nA until every held value of the step pattern is within 2 % of 4 nA | at most 2 periods | 2 | 1 | 0 | transistors, vouris_gm2 extracted, other blocks schematic | met |
+| powerup_with_signal (own) | With the 4 nA, 1 kHz sine present from the start of the supply ramp, worst change, of 4 nA, between each held sample of the second millisecond and the one a period later | at most 2 % | 0.0108 | 0.00614 | 0.00377 | transistors, vouris_gm2 extracted, other blocks schematic | met |
 | gm2_common_mode (vouris_gm2) | Change of the differential output current at 4 nA for a 50 mV step of the gate common mode, worse of up and down | at most 2 % | 1.33 | 1.33 | 1.28 | transistors, vouris_gm2 extracted | met |
 
 signoff labels every row of vouris "schematic", because its configuration is of kind models. vouris_gm2 is simulated from the extraction all the same, as the netlists folder of the run shows, and the other blocks are schematics.
@@ -164,13 +164,12 @@ vouris_gm2 as drawn by layout/vouris_gm2.py, 127.7 um by 75.1 um, with the class
 
 These stand in the pending list, with the best figures we have.
 
-- The hold after a 40 nA track moves by 31 % of the held value over its last 20 us at slow_cold and by 1.02 % at tt (hold_ringing, 1 %), while the holds up to and at the current bound stay within 0.54 %. The overload charges the summing nodes, whose charge goes into the next cell when the hold begins, and the step pattern after it needs 3 periods at slow_cold (overload_recovery, 2) (failure note on the overload hold).
-- One mismatch sample of 30 at tt reads a held gain error of 2.63 % (held_gain, 2 %, signoff sim offset of 2026-12-24, transistors with vouris_gm2 extracted and the other blocks schematic). In that draw gm1's output branch carries no more than the fixed sinks under g, so g tracks at 0.10 V, the low edge of the CMFB1 window. The same edge leaves one of ten samples of the cmfb testbench at slow_cold with no loop to measure (cmfb1_margin_mismatch), while the others read 53.4 degrees or more (signoff/pending, cmfb1_window).
-- At the model's own -34 dB input the transistors read 2.1, 3.0 and 12.7 dB from -34 dB at tt, slow_cold and fast_hot (thd_limit_confirm, 3 dB), because the flipped follower recovers slowly once the held current passes the class-AB corner (doc/model.md).
-- At slow_cold, outside the CI samples, 3 of 30 samples of another draw read held gain errors of 3.3 to 21 %, with the plates near 0.25 to 0.45 V and the held value drooping through the hold (signoff/pending, held_gain_slow_cold).
+- The hold after a 40 nA track moves by 27 % of the held value over its last 20 us at slow_cold and by 1.22 % at fast_hot (hold_ringing, 1 %), while the holds up to and at the current bound stay within 0.54 %. The overload charges the summing nodes, whose charge goes into the next cell when the hold begins (failure note on the overload hold). The step pattern after it recovers within 2 periods at every corner (overload_recovery).
+- At the model's own -34 dB input the transistors read 0.5, 1.9 and 8.8 dB from -34 dB at tt, slow_cold and fast_hot (thd_limit_confirm, 3 dB), because the flipped follower recovers slowly once the held current passes the class-AB corner (doc/model.md).
+- At slow_cold, outside the CI samples, 3 of 30 samples of seed 2 read held gain errors of 3.3 to 21 % on the circuit before the sink cascodes and the feed strings, with the plates near 0.25 to 0.45 V; that draw was not rerun. The 30 samples of seed 1 read 1.77 % at most at slow_cold (signoff sim offset, 2026-12-24, transistors with vouris_gm2 extracted and the other blocks schematic) (signoff/pending, held_gain_slow_cold).
 - Headroom is short at ff, 1.4 V and 70 C, a crossing of the specification's ranges outside the three corners. The flipped followers XMF3 keep 116 mV and their feedback devices XMFF 122 mV, against 4 UT + 50 mV = 168 mV (make headroom, 2026-12-23). The two drain-source voltages add up to about the Vgs of XMFF. Moving XMFF to L = 2 um, for the function row at slow_cold, took 24 mV from XMF3, and a thick-oxide XMFF met the rule but cost the thd row its margin at slow_cold.
 
-The offset row is met at 91.3 pA, worst of 30 samples at tt (the table's run, transistors), but the worst of 30 read 102.9 pA on the draws of the circuit before the CMFB1 capacitors, so it holds without margin.
+The offset row is met at 91.1 pA, worst of 30 samples at tt (the table's run, transistors), without much margin: the same run read 69.7 pA at slow_cold and 109.6 pA at fast_hot, corners that the row does not name, and the worst of 30 read 102.9 pA on the draws of an earlier circuit.
 
 Figures and curves that name runs before the hand-over revision describe the circuit before it.
 
