@@ -106,7 +106,7 @@ Longer runs are make targets whose results are committed:
 - `make thd-curve` runs the thd testbench at 4, 8, 12, 16 and 24 nA at each corner, at the code that the trim procedure picks there, and writes doc/results/thd_amplitude.csv.
 - `make datasheet-plots` runs the function, model and fixed-code trim testbenches into build/datasheet and draws the curves of the datasheet (doc/plots), with the transistor THD curve of doc/results/thd_amplitude.csv.
 
-CI (`.ci/run`) installs the Python packages, runs `make sim` and then `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone beside the project with an empty HOME (2026-12-24, 8 cores, commit 728014b) took 46 min 22 s of wall time, over the 30-minute aim: the vouris rows took 1767 s and its two faults 895 s, and two cmfb and hold_ringing runs of the design work shared the cores for its first minutes. It passed 351 pytest cases and the lock comparison, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (hold_ringing and thd_limit_confirm, listed in signoff/pending), and exited with the pending list printed.
+CI (`.ci/run`) installs the Python packages, runs `make sim` and then `make test`, and prints signoff/pending. The last `.ci/run` on a clean clone beside the project with an empty HOME (2026-12-24, 8 cores, commit 728014b) took 46 min 22 s of wall time, over the 30-minute aim: the vouris rows took 1767 s and its two faults 895 s, and two cmfb and hold_ringing runs of the design work shared the cores for its first minutes. It passed 351 pytest cases and the lock comparison, ended in SIGNOFF PASS for vouris_gm2 and SIGNOFF OPEN for vouris (hold_ringing and thd_limit_confirm, listed in signoff/pending), and printed the pending list; `make sim` took 77 s and `make test` 2702 s. Its exit status was not captured.
 
 ## Layout of the project
 
